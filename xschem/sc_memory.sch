@@ -16,7 +16,7 @@ quieter than thin-oxide drains, so a 10 % junction spread
 costs under 2 fA. L=0.5 keeps lvt channel leakage out to 1.45 V.} 380 -240 0 0 0.2 0.2 {}
 T {shunt: midpoint to VMID while HOLD is high only} 600 -120 0 0 0.2 0.2 {}
 T {local inverters and NOR: minimum size, no static current} -100 230 0 0 0.2 0.2 {}
-T {C1: 2 units of 100 fF} -40 520 0 0 0.2 0.2 {}
+T {C1: 2 units of 100 fF (6.92 um square)} -40 520 0 0 0.2 0.2 {}
 T {C2: 3 units of 100 fF, bottom plates on VSS} 260 520 0 0 0.2 0.2 {}
 T {estimated wire loads, replaced by extraction} 640 520 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=VDD}
@@ -127,19 +127,19 @@ C {lab_pin.sym} 1020 390 0 0 {name=l77 lab=OUTER}
 C {lab_pin.sym} 980 420 0 0 {name=l78 lab=OUTER_B}
 C {lab_pin.sym} 1020 450 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 1020 420 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1A model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C1A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l81 lab=TOP}
 C {lab_pin.sym} 0 630 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1B model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=l83 lab=TOP}
 C {lab_pin.sym} 100 630 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C2A model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=C2A model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l85 lab=BOUND}
 C {lab_pin.sym} 300 630 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2B model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C2B model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l87 lab=BOUND}
 C {lab_pin.sym} 400 630 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2C model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2C model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l89 lab=BOUND}
 C {lab_pin.sym} 500 630 0 0 {name=l90 lab=VSS}
 C {capa.sym} 700 600 0 0 {name=CWTOP value=1f m=1}
