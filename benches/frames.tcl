@@ -16,7 +16,7 @@ proc frames::read_log {path} {
 
     set table {}
     foreach line [split $text \n] {
-        if {![string match "frame *" [string trim $line]]} {
+        if {![regexp {^frame \S+ learn } [string trim $line]]} {
             continue
         }
         set words [string trim $line]

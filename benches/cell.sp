@@ -1,0 +1,136 @@
+begzone whole cell with its controller, 30 fps, n_H = 1, n_C = 16
+
+.include spice/begzone_pixel.spice
+.include spice/photodiode.spice
+.include spice/bias.spice
+
+* bench levels
+.param vmid=0.9 vrst=0.6
+.param frame_time=33.3333333m burst_start=2u frames=68
+
+* light for two photodiode levels at the read, from the node capacitance
+* The dim level sits 300 mV above the bright one at the read, and the follower
+* carries that step to V_P with a gain near one.
+.param cpd=200f integration={frame_time-10u}
+.param pd_bright=0.2 pd_step=0.3
+.param light_bright={(vrst-pd_bright)*cpd/integration}
+.param light_dim={(vrst-pd_bright-pd_step)*cpd/integration}
+
+* supplies and bench bias
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+vrst_source vrst_source 0 {vrst}
+rrst vrst_source vrst 1k
+vmid_source vmid_source 0 {vmid}
+rmid vmid_source vmid 1k
+xbias vdd 0 vbp bench_bias
+
+* photodiode and light
+xpd pd 0 photodiode
+blight pd 0 i={light_bright}+({light_dim}-{light_bright})*v(dim)/{vdd}
+
+* pixel
+xpix vdd 0 pd vbp vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
+
+* control drivers
+xdrive1 pd_reset_in 0 0 vdrv vdrv pd_reset sky130_fd_sc_hd__buf_2
+xdrive2 buffer_on_in 0 0 vdrv vdrv buffer_on sky130_fd_sc_hd__buf_2
+xdrive3 sample_in 0 0 vdrv vdrv sample sky130_fd_sc_hd__buf_2
+xdrive4 compare_in 0 0 vdrv vdrv compare sky130_fd_sc_hd__buf_2
+xdrive5 update_max_in 0 0 vdrv vdrv update_max sky130_fd_sc_hd__buf_2
+xdrive6 update_min_in 0 0 vdrv vdrv update_min sky130_fd_sc_hd__buf_2
+xdrive7 hold_in 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
+
+* flag receivers
+xreceive1 q_max 0 0 vdrv vdrv q_max_in sky130_fd_sc_hd__buf_1
+xreceive2 q_min 0 0 vdrv vdrv q_min_in sky130_fd_sc_hd__buf_1
+
+* sensor timing
+* Frame k bursts the clock from k frame times plus 2 us for 18 us. FRAME is
+* held across the second and third rising edges, and LEARN and the light
+* change between frames: learn 12, steady 20, step up and 12, learn 12,
+* step down and 12.
+vburst burst 0 pulse(0 {vdd} {burst_start} 1n 1n 18u {frame_time})
+vreset reset_n 0 pwl(0 0 5u 0 5.01u {vdd})
+vframe frame_strobe 0 pulse(0 {vdd} {frame_time+burst_start+0.6u} 1n 1n 1u {frame_time})
+vlearn learn 0 pwl(0 {vdd} {12.5*frame_time} {vdd} {12.5*frame_time+1u} 0
++ {44.5*frame_time} 0 {44.5*frame_time+1u} {vdd} {56.5*frame_time} {vdd} {56.5*frame_time+1u} 0)
+vdim dim 0 pwl(0 0 {32*frame_time+16u} 0 {32*frame_time+17u} {vdd}
++ {56*frame_time+16u} {vdd} {56*frame_time+17u} 0)
+vhot hot_speed 0 0
+vcold1 cold_speed1 0 {vdd}
+vcold0 cold_speed0 0 0
+
+* clock: a NAND ring that runs only while the burst is high
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n)
+.model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
+asensor [burst reset_n frame_strobe learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_in q_min_in]
++ [d_burst d_reset_n d_frame d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min] to_digital
+aclock [d_burst d_clock] d_clock ring
+
+* Put an analog time point on every clock edge. Icarus cannot step back, and
+* without these points ngspice sometimes rejects a step that the controller
+* has already run past, which desynchronises the two.
+aclock_probe [d_clock] [clock_probe] to_analog
+rclock_probe clock_probe 0 1meg
+
+* controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/begzone_ctrl_cosim.vvp"]
+acontroller [d_clock d_reset_n d_frame d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min]
++ [d_pd_reset d_buffer_on d_sample d_compare d_update_max d_update_min d_hold d_busy d_overrun] controller
+apulses [d_pd_reset d_buffer_on d_sample d_compare d_update_max d_update_min d_hold d_busy d_overrun]
++ [pd_reset_in buffer_on_in sample_in compare_in update_max_in update_min_in hold_in busy overrun] to_analog
+
+.tran 1u {frames*frame_time+burst_start+40u} 0 0.5m
+
+.control
+save v(xpix.vp) v(xpix.vmax) v(xpix.vmin) v(q_max) v(q_min) v(learn) v(dim) v(overrun) v(vdd) v(compare)
+run
+
+* tabulate each frame at its decision
+* Levels are read 0.2 us before COMPARE rises and flags 1 us after it, so the
+* table follows the sequence whatever the clock's phase in the burst.
+let half = v(vdd)[0]/2
+let number = 1
+while number <= 68
+  meas tran decision when v(compare)=$&half rise=$&number
+  let t_level = decision - 0.2e-6
+  let t_flag = decision + 1.0e-6
+  meas tran sample find v(xpix.vp) at=$&t_level
+  let vp = sample
+  meas tran sample find v(xpix.vmax) at=$&t_level
+  let vmax = sample
+  meas tran sample find v(xpix.vmin) at=$&t_level
+  let vmin = sample
+  meas tran sample find v(q_max) at=$&t_flag
+  let qmax = 0
+  if sample > half
+    let qmax = 1
+  end
+  meas tran sample find v(q_min) at=$&t_flag
+  let qmin = 0
+  if sample > half
+    let qmin = 1
+  end
+  meas tran sample find v(learn) at=$&t_flag
+  let learn_now = 0
+  if sample > half
+    let learn_now = 1
+  end
+  meas tran sample find v(dim) at=$&t_flag
+  let dim_now = 0
+  if sample > half
+    let dim_now = 1
+  end
+  echo "frame $&number learn $&learn_now dim $&dim_now vp $&vp vmax $&vmax vmin $&vmin qmax $&qmax qmin $&qmin"
+  let number = number + 1
+end
+meas tran overrun_v max v(overrun)
+let overrun_flag = 0
+if overrun_v > half
+  let overrun_flag = 1
+end
+echo "overrun $&overrun_flag"
+.endc
+.end

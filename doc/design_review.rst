@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, and the
+cases below were worked by hand from the plan and the kit's model cards. A
+second reading of the plan added cases S1 to S4. Each case that held is listed
+with its severity, the fix or the reason for none, and the test or run that
+covers it. Where a run is named, it is the schematic, and the figure quoted is
+from that run on the schematic, not from an extracted layout.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - At ff_hot a minimum thin-oxide drain on BOUND leaks about 70 fA, which
+       drifts 260 fF by about 0.3 V in 1.1 s. A plain transmission gate still
+       nets about 5 fA.
+     - Serious
+     - The inner half of the T-switch is a pfet_01v8_lvt and an
+       nfet_g5v0d10v5. Each drain leaks about 16 fA at 70 C, and the p+ drain
+       perimeter (1.79 um) balances the two to about 0.1 fA. Nothing else with
+       a junction is on BOUND.
+     - ``signoff sim signoff/begzone.toml hold --corner ff_hot`` prints
+       ``drift_mv`` and the net junction current ``leak_fa`` of both bounds.
+       The cell rows at ff_hot print ``false_flags``.
+   * - R2
+     - ngspice's default gmin of 1e-12 S puts 1 pA a volt across each junction,
+       which swamps a 1 fA budget.
+     - Serious
+     - Every run uses ``gmin=1e-16`` from ``[spice] options``.
+     - ``tests/gmin.test``: one MIM unit on one minimum nfet_01v8 junction at
+       70 C droops within 15 % of the model-card value at 1e-16 and 1e-17 S,
+       and is shown to differ at 1e-12 S.
+   * - R3
+     - A photodiode made of the kit junction alone empties itself in a few ms
+       at 70 C.
+     - Serious
+     - The bench photodiode is a small pw2nd_05v5 junction and MIM units to
+       about 200 fF, with a current source for light.
+     - ``make dark`` runs a dark frame at ff_hot and 15 fps and fails under
+       0.5 V at the read. The cell bench prints ``step_mv``.
+   * - R4
+     - The controller had no reset input, so Icarus starts at X and the
+       switches see unknown levels.
+     - Serious
+     - RESET_N clears the state, counter, BUSY and OVERRUN asynchronously and
+       is released on CLK.
+     - ``make tb-reset`` (no initial values, every output known after reset,
+       only RESET_N clears OVERRUN). The cell bench holds RESET_N low first.
+   * - R5
+     - A FRAME held for two cycles set OVERRUN and counted twice.
+     - Moderate
+     - A strobe is a rising edge of FRAME seen at a CLK edge.
+     - ``make tb-frame``: 40 frames of two-cycle FRAME pulses, cold updates
+       every 4, 8 and 16 frames, and a second FRAME inside a sequence.
+   * - R6
+     - With a 6 mV sigma the threshold's low tail at ss_cold falls below
+       25 mV one seed in five.
+     - Serious
+     - The threshold is centred near 50 mV at 27 C and the pair is sized for
+       a small sigma.
+     - The offset bench at three corners, its 30-sample run at ss_cold, and
+       ``make offset-200``.
+   * - R7
+     - A T-switch midpoint precharged to VMID pulls the bound about 2 mV at
+       each update.
+     - Moderate
+     - The outer half closes with SAMPLE or UPDATE, the inner half with
+       UPDATE, and the shunt only while HOLD is high. HOLD comes from the
+       controller.
+     - The alpha bench prints ``injection_mv``, the bound's move at an update
+       with C1 and C2 equal. The project's row ``alpha_injection`` holds it
+       within 1 mV at every corner.
+   * - R8
+     - The false-hot row would run only where drift is nil.
+     - Moderate
+     - The stretch row runs at ss_cold and ff_hot.
+     - Not built yet. The falsehot bench and its planted fault are on
+       ``signoff/pending``.
+   * - R9
+     - One extracted row per drawn leaf would leave a row of sc_memory on the
+       schematic.
+     - Moderate
+     - Once sc_memory is drawn, both of its rows are judged on the extracted
+       netlist.
+     - Not built yet. The layouts are on ``signoff/pending``.
+   * - R10
+     - Without a maximum step, idle frames cost thousands of points.
+     - Moderate
+     - Every deck sets its transient step and maximum step.
+     - The README records the cell run's time and CI's wall time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The hold row passed only because the kit gives junction current no
+       spread. With 70 fA drains, a 10 % imbalance leaves 7 fA and a 30 mV
+       drift.
+     - Serious
+     - The inner switch of R1 uses drains of about 16 fA each, so a 10 %
+       spread on one junction costs under 2 fA.
+     - The hold bench prints ``spread_mv``, the drift with each junction's
+       simulated current raised or lowered by 10 % on its own, from the
+       bound capacitance of a small-signal run. The project's row
+       ``hold_drift_spread`` holds it under 12 mV at ff_hot.
+   * - S2
+     - Only the three leaves are drawn, so the wires between them are in no
+       netlist.
+     - Serious
+     - Not built yet. The pixel top stays a SPICE subcircuit with estimated
+       wire loads until the pixel layout is drawn.
+     - ``signoff/pending`` lists the pixel layout.
+   * - S3
+     - The threshold was measured only at mid-window, though the tail current
+       and so the pair's inversion level move with the input level.
+     - Serious
+     - The offset bench takes the bound level as a condition.
+     - The project's row ``threshold_window`` runs the offset bench with the
+       bounds near the bottom, middle and top of the window in both
+       directions at every corner.
+   * - S4
+     - A clearing count that stops at the first cold frame passes a flag that
+       returns.
+     - Moderate
+     - ``up_frames`` and ``down_frames`` are the number of the last flagged
+       frame after the step, and 0 when the step frame is missed.
+     - ``tests/frames.test`` (a flag that returns after clearing counts to its
+       last frame).
