@@ -6,8 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim test check clean tb-reset tb-frame synth-check
+.PHONY: all netlists rtl sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
 all: netlists rtl
+
+CONFIG := signoff/begzone.toml
 
 # Netlist leaf schematics
 # xschem comments out the top cell's .subckt lines, so they are restored here for .include.
@@ -49,6 +51,39 @@ synth-check: $(RTL)
 	@command -v yosys >/dev/null || { echo "make: yosys is not on PATH" >&2; exit 1; }
 	yosys -q -p 'read_slang $(RTL); synth -top begzone_ctrl; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH* t:$$_SR_*'
 	@echo "synth-check: begzone_ctrl synthesised with no latch"
+
+# Check the tools that the checks run
+tools:
+	@for tool in tclsh xschem ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+
+# Run the whole cell at the typical corner and print its frames
+sim: tools netlists rtl
+	signoff sim $(CONFIG) cell --corner tt
+	tclsh benches/frames.tcl --table build/signoff/begzone.sim.cell/spec/cell/tt/run.log
+
+# Run the measurement and known-answer tests
+test: tools
+	tclsh tests/all.tcl
+
+# Run a dark frame at ff_hot and 15 fps; its row fails under 0.5 V at the read
+dark: tools netlists
+	signoff sim $(CONFIG) dark --corner ff_hot
+
+# Record the 200-sample threshold run at ss_cold (outside CI)
+offset-200: tools netlists
+	@mkdir -p runs
+	signoff sim $(CONFIG) offset --corner ss_cold --samples 200 | tee runs/offset-200.txt
+
+# Sign off, then print what stays open
+signoff: tools netlists rtl
+	@echo "make: signoff/pending lists what is not met or not built yet:"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# Everything that CI runs
+check: tools netlists rtl tb-reset tb-frame synth-check test dark signoff
 
 clean:
 	rm -rf build

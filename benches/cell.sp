@@ -46,13 +46,12 @@ xreceive1 q_max 0 0 vdrv vdrv q_max_in sky130_fd_sc_hd__buf_1
 xreceive2 q_min 0 0 vdrv vdrv q_min_in sky130_fd_sc_hd__buf_1
 
 * sensor timing
-* Frame k bursts the clock from k frame times plus 2 us for 18 us. FRAME is
-* held across the second and third rising edges, and LEARN and the light
-* change between frames: learn 12, steady 20, step up and 12, learn 12,
-* step down and 12.
+* Frame k bursts the clock from k frame times plus 2 us for 18 us, and LEARN
+* and the light change between frames: learn 12, steady 20, step up and 12,
+* learn 12, step down and 12. The first burst only releases RESET_N.
 vburst burst 0 pulse(0 {vdd} {burst_start} 1n 1n 18u {frame_time})
 vreset reset_n 0 pwl(0 0 5u 0 5.01u {vdd})
-vframe frame_strobe 0 pulse(0 {vdd} {frame_time+burst_start+0.6u} 1n 1n 1u {frame_time})
+vfirst first_frame 0 pwl(0 0 {frame_time} 0 {frame_time+1u} {vdd})
 vlearn learn 0 pwl(0 {vdd} {12.5*frame_time} {vdd} {12.5*frame_time+1u} 0
 + {44.5*frame_time} 0 {44.5*frame_time+1u} {vdd} {56.5*frame_time} {vdd} {56.5*frame_time+1u} 0)
 vdim dim 0 pwl(0 0 {32*frame_time+16u} 0 {32*frame_time+17u} {vdd}
@@ -65,9 +64,22 @@ vcold0 cold_speed0 0 0
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n)
 .model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
-asensor [burst reset_n frame_strobe learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_in q_min_in]
-+ [d_burst d_reset_n d_frame d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min] to_digital
+asensor [burst reset_n first_frame learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_in q_min_in]
++ [d_burst d_reset_n d_first d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min] to_digital
 aclock [d_burst d_clock] d_clock ring
+
+* FRAME: high from the first to the third falling edge of a burst, so the
+* controller sees it at two rising edges; the stages clear between bursts
+.model invert d_inverter(rise_delay=1n fall_delay=1n)
+.model flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
+.model gate d_and(rise_delay=1n fall_delay=1n)
+aclock_fall d_clock d_clock_fall invert
+aburst_first [d_burst d_first] d_burst_framed gate
+aburst_idle d_burst_framed d_burst_idle invert
+astage1 d_burst_framed d_clock_fall NULL d_burst_idle d_stage1 d_stage1_b flop
+astage2 d_stage1 d_clock_fall NULL d_burst_idle d_stage2 d_stage2_b flop
+astage3 d_stage2 d_clock_fall NULL d_burst_idle d_stage3 d_stage3_b flop
+aframe [d_stage1 d_stage3_b] d_frame gate
 
 * Put an analog time point on every clock edge. Icarus cannot step back, and
 * without these points ngspice sometimes rejects a step that the controller
