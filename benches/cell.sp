@@ -8,10 +8,14 @@ begzone whole cell with its controller, 30 fps, n_H = 1, n_C = 16
 .param vmid=0.9 vrst=0.6
 .param frame_time=33.3333333m burst_start=2u frames=68
 
-* light for two photodiode levels at the read, from the node capacitance
-* The dim level sits 300 mV above the bright one at the read, and the follower
-* carries that step to V_P with a gain near one.
-.param cpd=200f integration={frame_time-10u}
+* light for two photodiode levels at the read
+* The dim level sits 300 mV above the bright one at the read. The photodiode's
+* two MIM units are taken at the run's capacitor corner from the kit's own
+* parameters, and one factor, fitted once at tt, covers the junction, the
+* follower's gate and its gain of about 0.98.
+.param unit_side=7 calibration=0.978
+.param cpd={calibration*2*sw_cap_mim_ca*(unit_side+sw_cap_mim_dw*1e6)**2}
+.param integration={frame_time}
 .param pd_bright=0.2 pd_step=0.3
 .param light_bright={(vrst-pd_bright)*cpd/integration}
 .param light_dim={(vrst-pd_bright-pd_step)*cpd/integration}
@@ -46,12 +50,10 @@ xreceive1 q_max 0 0 vdrv vdrv q_max_in sky130_fd_sc_hd__buf_1
 xreceive2 q_min 0 0 vdrv vdrv q_min_in sky130_fd_sc_hd__buf_1
 
 * sensor timing
-* Frame k bursts the clock from k frame times plus 2 us for 18 us, and LEARN
-* and the light change between frames: learn 12, steady 20, step up and 12,
-* learn 12, step down and 12. The first burst only releases RESET_N.
-vburst burst 0 pulse(0 {vdd} {burst_start} 1n 1n 18u {frame_time})
+* LEARN and the light change between frames: learn 12, steady 20, step up
+* and 12, learn 12, step down and 12.
+vstart start 0 pwl(0 0 {burst_start} 0 {burst_start+1n} {vdd})
 vreset reset_n 0 pwl(0 0 5u 0 5.01u {vdd})
-vfirst first_frame 0 pwl(0 0 {frame_time} 0 {frame_time+1u} {vdd})
 vlearn learn 0 pwl(0 {vdd} {12.5*frame_time} {vdd} {12.5*frame_time+1u} 0
 + {44.5*frame_time} 0 {44.5*frame_time+1u} {vdd} {56.5*frame_time} {vdd} {56.5*frame_time+1u} 0)
 vdim dim 0 pwl(0 0 {32*frame_time+16u} 0 {32*frame_time+17u} {vdd}
@@ -59,33 +61,48 @@ vdim dim 0 pwl(0 0 {32*frame_time+16u} 0 {32*frame_time+17u} {vdd}
 vhot hot_speed 0 0
 vcold1 cold_speed1 0 {vdd}
 vcold0 cold_speed0 0 0
-
-* clock: a NAND ring that runs only while the burst is high
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n)
-.model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
-asensor [burst reset_n first_frame learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_in q_min_in]
-+ [d_burst d_reset_n d_first d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min] to_digital
-aclock [d_burst d_clock] d_clock ring
+asensor [start reset_n learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_in q_min_in]
++ [d_start d_reset_n d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q_max d_q_min] to_digital
 
-* FRAME: high from the first to the third falling edge of a burst, so the
-* controller sees it at two rising edges; the stages clear between bursts
-.model invert d_inverter(rise_delay=1n fall_delay=1n)
+* frame and burst timing, all in events
+* A NAND ring at half the frame time rises at every frame time plus 2 us, and
+* each rise opens an 18 us burst of the 2 MHz clock. A periodic analog pulse
+* would do the same, but ngspice drops some of its breakpoints at this period
+* and a burst can then fall between two time points. A first burst at 2 us,
+* with no FRAME, releases RESET_N.
+.model frame_ring d_nand(rise_delay={frame_time/2} fall_delay={frame_time/2} input_load=1f)
+.model burst_delay d_buffer(rise_delay=18u fall_delay=18u input_load=1f)
+.model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
+.model invert d_inverter(rise_delay=1n fall_delay=1n input_load=1f)
+.model gate d_and(rise_delay=1n fall_delay=1n input_load=1f)
+.model either d_or(rise_delay=1n fall_delay=1n input_load=1f)
 .model flop d_dff(clk_delay=1n set_delay=1n reset_delay=1n rise_delay=1n fall_delay=1n)
-.model gate d_and(rise_delay=1n fall_delay=1n)
-aclock_fall d_clock d_clock_fall invert
-aburst_first [d_burst d_first] d_burst_framed gate
-aburst_idle d_burst_framed d_burst_idle invert
-astage1 d_burst_framed d_clock_fall NULL d_burst_idle d_stage1 d_stage1_b flop
-astage2 d_stage1 d_clock_fall NULL d_burst_idle d_stage2 d_stage2_b flop
-astage3 d_stage2 d_clock_fall NULL d_burst_idle d_stage3 d_stage3_b flop
-aframe [d_stage1 d_stage3_b] d_frame gate
+aframe_ring [d_start d_frame_clock] d_frame_clock frame_ring
+aframe_late d_frame_clock d_frame_late burst_delay
+aframe_early d_frame_late d_frame_early invert
+aframe_burst [d_frame_clock d_frame_early] d_frame_burst gate
+astart_late d_start d_start_late burst_delay
+astart_early d_start_late d_start_early invert
+astart_burst [d_start d_start_early] d_start_burst gate
+aburst [d_frame_burst d_start_burst] d_burst either
+aclock [d_burst d_clock] d_clock ring
 
 * Put an analog time point on every clock edge. Icarus cannot step back, and
 * without these points ngspice sometimes rejects a step that the controller
 * has already run past, which desynchronises the two.
 aclock_probe [d_clock] [clock_probe] to_analog
 rclock_probe clock_probe 0 1meg
+
+* FRAME: high from the first to the third falling edge of a frame burst, so
+* the controller sees it at two rising edges; the stages clear between bursts
+aclock_fall d_clock d_clock_fall invert
+aburst_idle d_frame_burst d_burst_idle invert
+astage1 d_frame_burst d_clock_fall NULL d_burst_idle d_stage1 d_stage1_b flop
+astage2 d_stage1 d_clock_fall NULL d_burst_idle d_stage2 d_stage2_b flop
+astage3 d_stage2 d_clock_fall NULL d_burst_idle d_stage3 d_stage3_b flop
+aframe [d_stage1 d_stage3_b] d_frame gate
 
 * controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/begzone_ctrl_cosim.vvp"]
@@ -101,13 +118,14 @@ save v(xpix.vp) v(xpix.vmax) v(xpix.vmin) v(q_max) v(q_min) v(learn) v(dim) v(ov
 run
 
 * tabulate each frame at its decision
-* Levels are read 0.2 us before COMPARE rises and flags 1 us after it, so the
-* table follows the sequence whatever the clock's phase in the burst.
+* Levels are read one clock period before COMPARE rises, on a clock edge
+* where the probe keeps time points dense, so that interpolation never reaches
+* into the comparator's kickback. Flags are read 1 us after COMPARE rises.
 let half = v(vdd)[0]/2
 let number = 1
 while number <= 68
   meas tran decision when v(compare)=$&half rise=$&number
-  let t_level = decision - 0.2e-6
+  let t_level = decision - 0.5e-6
   let t_flag = decision + 1.0e-6
   meas tran sample find v(xpix.vp) at=$&t_level
   let vp = sample

@@ -50,7 +50,7 @@ xreceive2 q_min 0 0 vdrv vdrv q_min_out sky130_fd_sc_hd__buf_1
 .tran 10n {4*frame_time} 0 {frame_time/200}
 
 .control
-save i(vdd) i(vdrv) v(vdd) v(rate)
+save i(vdd) i(vdrv) v(vdd) v(rate) v(sample)
 run
 let supply = v(vdd)[0]
 let period = 1 / v(rate)[0]
@@ -58,6 +58,11 @@ let frame_start = 3 * period
 let frame_end = 4 * period
 let idle_start = frame_start + 100e-6
 let idle_end = frame_end - 100e-6
+
+* count the frames, since a periodic pulse can lose a breakpoint
+meas tran sample_area integ v(sample) from=0 to=$&frame_end
+let frames_seen = sample_area / (supply * 9.5e-6)
+print frames_seen
 
 * charge of the third frame
 * The drivers' standing leakage is left out, since they stand for column

@@ -55,12 +55,17 @@ iprobe_min 0 xpix.vmin dc 0 ac 1
 .tran 1u {hold_start-100u+hold_time+10u} 0 2m
 
 .control
-save v(xpix.vmax) v(xpix.vmin)
+save v(xpix.vmax) v(xpix.vmin) v(sample)
 + @m.xpix.xmax.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmax.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
 + @m.xpix.xmin.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmin.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
 run
 let start = 0.9e-3
 let finish = start + 1.1
+
+* count the hold frames, since a periodic pulse can lose a breakpoint
+meas tran sample_area integ v(sample) from=$&start to=$&finish
+let hold_frames = sample_area / (v(vdd)[0] * 9.5e-6)
+print hold_frames
 
 * bound capacitance from a small-signal run after the hold
 * The spread is a 10 % rise or fall of one junction's current at a time.
