@@ -13,7 +13,7 @@ begzone whole cell with its controller, 30 fps, n_H = 1, n_C = 16
 * two MIM units are taken at the run's capacitor corner from the kit's own
 * parameters, and one factor, fitted once at tt, covers the junction, the
 * follower's gate and its gain of about 0.98.
-.param unit_side=7 calibration=0.978
+.param unit_side=7 calibration=1.026
 .param cpd={calibration*2*sw_cap_mim_ca*(unit_side+sw_cap_mim_dw*1e6)**2}
 .param integration={frame_time}
 .param pd_bright=0.2 pd_step=0.3
@@ -118,37 +118,32 @@ save v(xpix.vp) v(xpix.vmax) v(xpix.vmin) v(q_max) v(q_min) v(learn) v(dim) v(ov
 run
 
 * tabulate each frame at its decision
-* Levels are read one clock period before COMPARE rises, on a clock edge
-* where the probe keeps time points dense, so that interpolation never reaches
-* into the comparator's kickback. Flags are read 1 us after COMPARE rises.
+* Levels are read as COMPARE starts to rise, before the comparator kicks
+* back, and flags as COMPARE falls. Each read is tied to the edge itself,
+* because a time written out with $& keeps only six digits.
 let half = v(vdd)[0]/2
+let edge = v(vdd)[0]/20
 let number = 1
 while number <= 68
-  meas tran decision when v(compare)=$&half rise=$&number
-  let t_level = decision - 0.5e-6
-  let t_flag = decision + 1.0e-6
-  meas tran sample find v(xpix.vp) at=$&t_level
-  let vp = sample
-  meas tran sample find v(xpix.vmax) at=$&t_level
-  let vmax = sample
-  meas tran sample find v(xpix.vmin) at=$&t_level
-  let vmin = sample
-  meas tran sample find v(q_max) at=$&t_flag
+  meas tran vp find v(xpix.vp) when v(compare)=$&edge rise=$&number
+  meas tran vmax find v(xpix.vmax) when v(compare)=$&edge rise=$&number
+  meas tran vmin find v(xpix.vmin) when v(compare)=$&edge rise=$&number
+  meas tran sample find v(q_max) when v(compare)=$&half fall=$&number
   let qmax = 0
   if sample > half
     let qmax = 1
   end
-  meas tran sample find v(q_min) at=$&t_flag
+  meas tran sample find v(q_min) when v(compare)=$&half fall=$&number
   let qmin = 0
   if sample > half
     let qmin = 1
   end
-  meas tran sample find v(learn) at=$&t_flag
+  meas tran sample find v(learn) when v(compare)=$&half fall=$&number
   let learn_now = 0
   if sample > half
     let learn_now = 1
   end
-  meas tran sample find v(dim) at=$&t_flag
+  meas tran sample find v(dim) when v(compare)=$&half fall=$&number
   let dim_now = 0
   if sample > half
     let dim_now = 1

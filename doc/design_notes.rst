@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and
+its fix. Figures are from the schematic.
+
+Circuits
+--------
+
+Junction spread on BOUND
+   Cause: minimum thin-oxide drains leak about 70 fA each at 70 C (nfet_01v8
+   71 fA, pfet_01v8 66 fA, measured in ngspice at ff and 70 C). Balanced
+   against each other they cancel in simulation, but a 10 % spread between
+   them on silicon would leave 7 fA and about 30 mV of drift in 1.1 s.
+   Fix: the inner half of the T-switch is an nfet_g5v0d10v5 (16.3 fA) and a
+   pfet_01v8_lvt (11.8 fA for each um of drain perimeter beyond the gate edge),
+   with the p+ drain perimeter set to 1.79 um so that both give 16.4 fA. A
+   10 % spread on one of them now moves the bound 8 mV at most in 1.1 s at
+   ff_hot. L is 0.5 um on both, since the lvt pfet at L = 0.35 um leaks through
+   its channel once the bound is 0.5 V above VMID.
+
+Photodiode junction
+   Cause: a 1 um2 pw2nd_05v5 junction leaks 0.46 pA at ff_hot, most of it
+   through the sidewall of its 4 um perimeter, and drops PD by 0.19 V in a
+   15 fps frame.
+   Fix: a 0.4 um square junction, which reads 0.52 V after a dark frame at
+   ff_hot.
+
+Follower enable switch
+   Cause: between the current source and VP, the enable pfet's threshold of
+   about 1.0 V at ss and 0 C stopped it conducting above V_P of 1.0 V, which
+   clipped the window. At L = 0.15 um it also leaked 2 nA at ff_hot.
+   Fix: the switch sits at VDD above the current source, with L = 0.5 um. The
+   bench bias has an always-on copy of it, so that both sources see the same
+   drop below VDD.
+
+Controller
+----------
+
+Icarus warnings
+   Cause: modules with and without a timescale, and constant part-selects of
+   the frame counter inside ``always_comb``, which Icarus does not fully
+   support.
+   Fix: a timescale in every module, and a period mask ``f & (n - 1)`` in place
+   of the part-selects.
+
+Benches
+-------
+
+Controller running ahead of ngspice
+   Cause: Icarus cannot step back. When ngspice rejected a time step after
+   d_cosim had advanced the controller, Icarus printed a time-reversal error
+   and the two simulators fell out of step by up to 50 ns. A sensor timing
+   model written in Verilog with its own delays did the same more often.
+   Fix: the sensor timing is made of XSPICE events, and a dac_bridge probe on
+   the clock puts an analog time point on every clock edge. No time reversal
+   was seen in any cell run after that.
+
+One analysis with d_cosim
+   Cause: after one transient, a second transient or a ``reset`` in the same
+   ngspice run hangs in d_cosim, so the cell bench cannot calibrate its light
+   with a trial run.
+   Fix: the light is computed from the photodiode's MIM capacitance, taken
+   from the kit's parameters at the run's capacitor corner, with one factor
+   fitted at tt. The bench prints the step it got as ``step_mv``.
+
+Lost pulses at the frame period
+   Cause: ngspice dropped some breakpoints of a periodic PULSE source with a
+   33.3 ms period, and with a 0.5 ms maximum step an 18 us clock burst then
+   fell between two time points. Whole frames went missing.
+   Fix: the frame and burst timing of the cell bench is a NAND ring of XSPICE
+   events at half the frame time, and FRAME comes from the burst clock. The
+   hold and energy benches print how many frames they saw.
+
+Frame table read at the wrong time
+   Cause: the table read each frame's levels at a time computed in the
+   control section and passed to ``meas`` as ``$&t``, which writes only six
+   significant digits. Past 1 s that moves the read by up to 5 us, and every
+   third frame landed in the photodiode reset, so a step read as 10 mV and
+   its first flag seemed a frame late.
+   Fix: every read is tied to an edge with ``find ... when``: levels as
+   COMPARE starts to rise, before the comparator kicks back, and flags as
+   COMPARE falls.
+
+Light calibration
+   Cause: with the first light factor (0.978) the step at V_P came out at
+   286 mV at tt, since the photodiode node also carries the reset junction,
+   the follower's gate and the wiring, and the follower's gain is 0.98.
+   Fix: the factor is 1.026, fitted once from that run.
+
+Supply charge after a long step
+   Cause: the trapezoidal rule rings on the supply current after a fast edge
+   followed by a long idle step, and the integral of the saved current over a
+   frame came out positive.
+   Fix: the energy bench runs with gear integration.
