@@ -55,7 +55,7 @@ iprobe_min 0 xpix.vmin dc 0 ac 1
 .tran 1u {hold_start-100u+hold_time+10u} 0 2m
 
 .control
-save v(xpix.vmax) v(xpix.vmin) v(sample)
+save v(xpix.vmax) v(xpix.vmin) v(sample) v(vdd)
 + @m.xpix.xmax.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmax.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
 + @m.xpix.xmin.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmin.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
 run
