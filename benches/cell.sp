@@ -68,12 +68,13 @@ asensor [start reset_n learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_i
 
 * frame and burst timing, all in events
 * A NAND ring at half the frame time rises at every frame time plus 2 us, and
-* each rise opens an 18 us burst of the 2 MHz clock. A periodic analog pulse
+* each rise opens a 15 us burst of the 2 MHz clock, one cycle longer than the
+* sequence. A periodic analog pulse
 * would do the same, but ngspice drops some of its breakpoints at this period
 * and a burst can then fall between two time points. A first burst at 2 us,
 * with no FRAME, releases RESET_N.
 .model frame_ring d_nand(rise_delay={frame_time/2} fall_delay={frame_time/2} input_load=1f)
-.model burst_delay d_buffer(rise_delay=18u fall_delay=18u input_load=1f)
+.model burst_delay d_buffer(rise_delay=15u fall_delay=15u input_load=1f)
 .model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
 .model invert d_inverter(rise_delay=1n fall_delay=1n input_load=1f)
 .model gate d_and(rise_delay=1n fall_delay=1n input_load=1f)
@@ -111,6 +112,9 @@ acontroller [d_clock d_reset_n d_frame d_learn d_hot1 d_hot0 d_cold1 d_cold0 d_q
 apulses [d_pd_reset d_buffer_on d_sample d_compare d_update_max d_update_min d_hold d_busy d_overrun]
 + [pd_reset_in buffer_on_in sample_in compare_in update_max_in update_min_in hold_in busy overrun] to_analog
 
+* reltol 1e-3 moves the bounds by under 0.3 mV against 1e-4 over ten
+* frames at tt, and cuts the run by 40 %; the figures here are frame counts.
+.option reltol=1e-3
 .tran 1u {frames*frame_time+burst_start+40u} 0 0.5m
 
 .control
