@@ -60,8 +60,8 @@ tools:
 
 # Run the whole cell at the typical corner and print its frames
 sim: tools netlists rtl
-	signoff sim $(CONFIG) cell --corner tt
-	tclsh benches/frames.tcl --table build/signoff/begzone.sim.cell/spec/cell/tt/run.log
+	signoff sim $(CONFIG) cell --corner tt --at vdd=1.8
+	tclsh benches/frames.tcl --table build/signoff/begzone.sim.cell/spec/cell/tt_vdd_1.8/run.log
 
 # Run the measurement and known-answer tests
 test: tools

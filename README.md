@@ -29,7 +29,41 @@ describes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, simulated with `signoff sim
+signoff/begzone.toml BENCH` at the corners that its row names (tt: 1.8 V and
+27 C; ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C,
+passives low). No layout is drawn yet, so nothing is extracted.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.388 to 0.401 over the three corners | met |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.20 mV (VMAX near the top, VMIN near the bottom) | met |
+| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.004 mV | met |
+| Follower current while on | 1 uA at most | 0.790 to 0.799 uA | met |
+| Comparator threshold, no mismatch | 40 to 60 mV | THRESHOLD_MEAN | THRESHOLD_MEAN_STATUS |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | THRESHOLD_SPREAD | THRESHOLD_SPREAD_STATUS |
+| Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
+| Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | met at 1.98 V everywhere and at ff_hot 1.62 V; at tt and ss_cold 1.62 V up to 32 false flags and 12 frames to clear | not met |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 24.7 pJ and 20.3 pJ (74 pA idle) | met |
+| Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
+| Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
+
+The project adds rows of its own from its design review:
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | met |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 8.0 mV | met |
+| Bound move at an update with C1 equal to C2 | within 1 mV | 0.94 mV at tt, 1.82 mV at ff_hot | not met |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 298.9 to 300.5 mV at every corner | met |
+| Threshold with the bounds at the bottom, middle and top of the window | 40 to 60 mV | THRESHOLD_WINDOW | THRESHOLD_WINDOW_STATUS |
+
+A whole-cell run of 68 frames takes about 3 minutes of one core. CI's wall
+time is CI_TIME.
+
+Everything that is not met or not built yet stands in `signoff/pending` with
+its reason.
 
 ## Commands
 
