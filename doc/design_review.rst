@@ -135,8 +135,12 @@ Second review
      - Serious
      - The offset bench takes the bound level as a condition.
      - The project's row ``threshold_window`` runs the offset bench with the
-       bounds near the bottom, middle and top of the window in both
-       directions at every corner.
+       bounds near the bottom and the top of the window in both directions at
+       every corner, and ``threshold_mean`` covers the middle (45.7 to
+       57.2 mV over all three levels on the schematic).
+       The offset bench ramps V_P towards a flag, so it cannot see a flag
+       that fails to clear. The cell rows at 1.62 V show that case and stand
+       on ``signoff/pending``.
    * - S4
      - A clearing count that stops at the first cold frame passes a flag that
        returns.

@@ -2,16 +2,19 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# Keep scratch files out of the work tree
 set here [file dirname [file normalize [info script]]]
-set summary [file join [temporaryDirectory] tcltest-summary.[pid].txt]
-configure -testdir $here -singleproc 1 -outfile $summary {*}$argv
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] begzone-tcltest.[pid]]
+file mkdir $scratch
+set summary [file join $scratch summary.txt]
+configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $summary {*}$argv
 set failed [runAllTests]
 
 # Pass on the report and close with the counts
 set stream [open $summary]
 set report [read $stream]
 close $stream
-file delete $summary
+file delete -force $scratch
 puts -nonewline $report
 if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $report -> total passed skipped failures]} {
     puts "tcltest: no summary line"

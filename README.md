@@ -29,10 +29,11 @@ describes.
 
 ## Results
 
-Every figure below is from the schematic, simulated with `signoff sim
-signoff/begzone.toml BENCH` at the corners that its row names (tt: 1.8 V and
-27 C; ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C,
-passives low). No layout is drawn yet, so nothing is extracted.
+Every figure below is from the schematic, taken from the `signoff run` of CI
+on a clean clone, at the corners that its row names (tt: 1.8 V and 27 C;
+ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives
+low). No layout is drawn yet, so nothing is extracted, and no figure comes
+from a model.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -40,8 +41,8 @@ passives low). No layout is drawn yet, so nothing is extracted.
 | Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.20 mV (VMAX near the top, VMIN near the bottom) | met |
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.004 mV | met |
 | Follower current while on | 1 uA at most | 0.790 to 0.799 uA | met |
-| Comparator threshold, no mismatch | 40 to 60 mV | THRESHOLD_MEAN | THRESHOLD_MEAN_STATUS |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | THRESHOLD_SPREAD | THRESHOLD_SPREAD_STATUS |
+| Comparator threshold, no mismatch | 40 to 60 mV | 46.2 to 55.7 mV over the three corners, both comparators | met |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.4 to 62.5 mV (direction 1), both directions within 25 to 75 mV | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
 | Whole cell at every corner, 1.62 V and 1.98 V | as above | met at 1.98 V everywhere and at ff_hot 1.62 V; at tt and ss_cold 1.62 V up to 32 false flags and 12 frames to clear | not met |
@@ -57,10 +58,12 @@ The project adds rows of its own from its design review:
 | Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 8.0 mV | met |
 | Bound move at an update with C1 equal to C2 | within 1 mV | 0.94 mV at tt, 1.82 mV at ff_hot | not met |
 | Step seen at V_P in the cell bench | 290 to 310 mV | 298.9 to 300.5 mV at every corner | met |
-| Threshold with the bounds at the bottom, middle and top of the window | 40 to 60 mV | THRESHOLD_WINDOW | THRESHOLD_WINDOW_STATUS |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 57.2 mV over corners, levels and directions | met |
 
-A whole-cell run of 68 frames takes about 3 minutes of one core. CI's wall
-time is CI_TIME.
+A whole-cell run of 68 frames takes about 3 minutes of one core (10 frames in
+32 s at tt). In that CI run `make check` took 1825 s of wall time on 8 cores,
+with another simulation job sharing the machine. The 200-sample threshold run
+(`make offset-200`) has not been run yet, so no result is recorded for it.
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason.
