@@ -93,3 +93,11 @@ Supply charge after a long step
    followed by a long idle step, and the integral of the saved current over a
    frame came out positive.
    Fix: the energy bench runs with gear integration.
+
+Operating point of the floating bounds
+   Cause: BOUND and the C1 node have no DC path by design, so ngspice finds
+   the operating point of the alpha, settle and cell benches only through its
+   transient fallback, and signoff notes it.
+   Fix: none is needed for the figures. Each bench writes the bounds through
+   the pixel before it measures them: the alpha bench over 15 frames, the cell
+   bench in its 12 learning frames.

@@ -42,7 +42,7 @@ from a model.
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.004 mV | met |
 | Follower current while on | 1 uA at most | 0.790 to 0.799 uA | met |
 | Comparator threshold, no mismatch | 40 to 60 mV | 46.2 to 55.7 mV over the three corners, both comparators | met |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.4 to 62.5 mV (direction 1), both directions within 25 to 75 mV | met |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.4 to 62.5 mV over both directions, 30 samples | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
 | Whole cell at every corner, 1.62 V and 1.98 V | as above | met at 1.98 V everywhere and at ff_hot 1.62 V; at tt and ss_cold 1.62 V up to 32 false flags and 12 frames to clear | not met |
