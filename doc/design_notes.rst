@@ -98,6 +98,6 @@ Operating point of the floating bounds
    Cause: BOUND and the C1 node have no DC path by design, so ngspice finds
    the operating point of the alpha, settle and cell benches only through its
    transient fallback, and signoff notes it.
-   Fix: none is needed for the figures. Each bench writes the bounds through
-   the pixel before it measures them: the alpha bench over 15 frames, the cell
-   bench in its 12 learning frames.
+   Fix: none is needed for the figures. The benches that measure the bounds
+   write them through the pixel first: the alpha bench over 15 frames, the
+   hold bench over 30 and the cell bench in its 12 learning frames.
