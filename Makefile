@@ -71,10 +71,14 @@ test: tools
 dark: tools netlists
 	signoff sim $(CONFIG) dark --corner ff_hot
 
-# Record the 200-sample threshold run at ss_cold (outside CI)
+# Record the 200-sample threshold spread at ss_cold, outside CI
+# About 9 CPU-hours: 400 offset runs of 80 s each.
+JOBS ?= 4
 offset-200: tools netlists
 	@mkdir -p runs
-	signoff sim $(CONFIG) offset --corner ss_cold --samples 200 | tee runs/offset-200.txt
+	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) offset --corner ss_cold --samples 200 --out build/signoff/offset-200 | tee build/signoff/offset-200.log
+	{ echo "offset bench, 200 mismatch samples at ss_cold, schematic"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
+	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
 
 # Sign off, then print what stays open
 signoff: tools netlists rtl

@@ -101,3 +101,51 @@ Operating point of the floating bounds
    Fix: none is needed for the figures. The benches that measure the bounds
    write them through the pixel first: the alpha bench over 15 frames, the
    hold bench over 30 and the cell bench in its 12 learning frames.
+
+Comparator
+----------
+
+Tail driven by CLK
+   Cause: a minimum nfet tail with its gate at VDD carries several uA, which
+   puts the input pair in strong inversion, so the built-in threshold grows
+   to hundreds of mV and follows the input level.
+   Fix: the tail mirrors a reference that exists only while CLK is high, a
+   long pfet (L = 20 um) into a diode, for 60, 129 and 240 nA at ss_cold, tt
+   and ff_hot. The threshold now moves by under 2 mV across the window.
+
+Switched reference
+   Cause: switching the long reference pfet on its own gate pulled the bias
+   node to -0.6 V at every CLK edge, which forward-biased junctions near the
+   floating bound.
+   Fix: the long pfet stays on with its gate at VSS, a short pfet switches
+   it, and a MIM unit steadies the bias node.
+
+Kickback
+   Cause: the kit models about 1.65 fF of gate-to-diffusion coupling per um
+   on each side, so each um of gate on the bound couples about 3 fF, and one
+   direction read 3 to 9 mV low.
+   Fix: lvt cascodes on the pair drains, W kept at 0.9 um, and an 80 fF MIM on
+   the tail. About 4 mV of kick remains during an evaluation, against a
+   design target well under 1 mV. It returns within 0.5 us of CLK falling,
+   and the net move per compare is under 0.1 mV.
+
+Narrow-device mismatch
+   Cause: the kit scales nfet threshold mismatch up for narrow devices (about
+   1.24 times at W = 0.9 um), so a 0.9 um2 finger gave 4.5 to 6 mV of sigma.
+   Fix: 1.44 um2 fingers. Sigma at ss_cold is 5.4 mV in one direction and
+   4.2 mV in the other (30 samples), against a 4.5 mV design target; the
+   threshold_spread row is met at 30.4 to 62.5 mV.
+
+Latch nodes that did not resolve
+   Cause: lvt latch pfets held both latch nodes up against the small tail
+   current at ff_hot, and hvt NAND pfets could not switch when a latch node
+   fell only to about 0.7 V at ss_cold.
+   Fix: standard pfets in the latch, and standard NAND pfets at L = 0.2 um,
+   which also keep their leakage near 1 pA.
+
+Offset bench time step
+   Cause: with a maximum step of 20 ns or more, a latch near balance at
+   ff_hot settled on the wrong side within one step, and thresholds scattered
+   from 29 to 63 mV.
+   Fix: a 5 ns maximum step, which agrees with 2 ns within 0.1 mV. A run takes
+   about 80 s of one core.

@@ -81,7 +81,7 @@ Build everything and run every check that CI runs:
 `make check` netlists the schematics, builds the controller, runs the Icarus
 tests, the synthesis check, the tcltest tests and the dark-frame run, and then
 `signoff run signoff/begzone.toml`. `make offset-200` records the 200-sample
-threshold run in `runs/offset-200.txt`, which CI does not run.
+threshold run in `runs/offset_200.txt` (about 9 CPU-hours), which CI does not run.
 
 ## Tools
 
