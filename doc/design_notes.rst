@@ -2,14 +2,16 @@ Design notes
 ============
 
 Each note is a failure met while the first cut was built, with its cause and
-its fix. Figures are from the schematic.
+its fix. Figures are from ngspice runs of the schematic benches, or of single
+kit devices where a note says so. None is from a layout or a model.
 
 Circuits
 --------
 
 Junction spread on BOUND
    Cause: minimum thin-oxide drains leak about 70 fA each at 70 C (nfet_01v8
-   71 fA, pfet_01v8 66 fA, measured in ngspice at ff and 70 C). Balanced
+   71 fA, pfet_01v8 66 fA, from single-device operating points at ff and
+   70 C). Balanced
    against each other they cancel in simulation, but a 10 % spread between
    them on silicon would leave 7 fA and about 30 mV of drift in 1.1 s.
    Fix: the inner half of the T-switch is an nfet_g5v0d10v5 (16.3 fA) and a
