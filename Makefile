@@ -33,10 +33,10 @@ build/rtl/begzone_ctrl_cosim.vvp: $(RTL) rtl/begzone_ctrl_cosim.sv
 	iverilog -g2012 -Wall -s begzone_ctrl_cosim -o $@ $^
 
 # Build and run the Icarus tests
-build/tb/%.vvp: tb/%.sv $(RTL)
+build/tb/%.vvp: tb/%.sv tb/ctrl_harness.svh $(RTL)
 	@command -v iverilog >/dev/null || { echo "make: iverilog is not on PATH" >&2; exit 1; }
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s $* -o $@ $(RTL) $<
+	iverilog -g2012 -Wall -Itb -s $* -o $@ $(RTL) $<
 
 tb-reset: build/tb/reset_test.vvp
 	@command -v vvp >/dev/null || { echo "make: vvp is not on PATH" >&2; exit 1; }

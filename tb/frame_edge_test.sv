@@ -7,43 +7,10 @@ module frame_edge_test;
   localparam int EDGES = 30;
   localparam int OVERRUN_EDGE = 10;
 
-  logic       CLK;
-  logic       RESET_N;
-  logic       FRAME;
-  logic       LEARN;
-  logic [1:0] HOT_SPEED;
-  logic [1:0] COLD_SPEED;
-  logic       Q_MAX;
-  logic       Q_MIN;
-  logic       PD_RESET;
-  logic       BUFFER_ON;
-  logic       SAMPLE;
-  logic       COMPARE;
-  logic       UPDATE_MAX;
-  logic       UPDATE_MIN;
-  logic       HOLD;
-  logic       BUSY;
-  logic       OVERRUN;
+  `include "ctrl_harness.svh"
 
-  logic [8:0] outputs;
-  int passed;
-  int failed;
   int frame;
   logic overrun_expected;
-
-  begzone_ctrl controller (.*);
-
-  assign outputs = {PD_RESET, BUFFER_ON, SAMPLE, COMPARE, UPDATE_MAX, UPDATE_MIN, HOLD, BUSY, OVERRUN};
-
-  // Record a result
-  task automatic check(input bit condition, input string message);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", message);
-    end
-  endtask
 
   // Expected outputs after a given edge
   function automatic logic [8:0] expected_outputs(input int edge_index, input logic update_max,
@@ -240,10 +207,7 @@ module frame_edge_test;
     COLD_SPEED = 2'd0;
     run_section("second FRAME at 5 us in frame 2", 12, 2, 4, 4);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed > 0)
-      $fatal(1, "frame test failed");
-    $finish;
+    finish_test("frame test");
   end
 
 endmodule

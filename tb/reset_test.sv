@@ -6,50 +6,17 @@ module reset_test;
   localparam int HALF_PERIOD = 250;
   localparam logic [8:0] IDLE = 9'b000000100;
 
-  logic       CLK;
-  logic       RESET_N;
-  logic       FRAME;
-  logic       LEARN;
-  logic [1:0] HOT_SPEED;
-  logic [1:0] COLD_SPEED;
-  logic       Q_MAX;
-  logic       Q_MIN;
-  logic       PD_RESET;
-  logic       BUFFER_ON;
-  logic       SAMPLE;
-  logic       COMPARE;
-  logic       UPDATE_MAX;
-  logic       UPDATE_MIN;
-  logic       HOLD;
-  logic       BUSY;
-  logic       OVERRUN;
+  `include "ctrl_harness.svh"
 
-  logic [8:0] outputs;
-  int passed;
-  int failed;
   int seed;
   bit watch_unknown;
   int unknown_edges;
-
-  begzone_ctrl controller (.*);
-
-  assign outputs = {PD_RESET, BUFFER_ON, SAMPLE, COMPARE, UPDATE_MAX, UPDATE_MIN, HOLD, BUSY, OVERRUN};
 
   // Free-running clock
   initial begin
     CLK = 1'b0;
     forever #HALF_PERIOD CLK = !CLK;
   end
-
-  // Record a result
-  task automatic check(input bit condition, input string message);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL: %s", message);
-    end
-  endtask
 
   // Watch for unknown outputs
   // Every edge once reset has been applied, both edges, so a glitch to X shows.
@@ -186,10 +153,7 @@ module reset_test;
     wait_cycles(14);
 
     check(unknown_edges == 0, $sformatf("%0d edges with unknown outputs", unknown_edges));
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed > 0)
-      $fatal(1, "reset test failed");
-    $finish;
+    finish_test("reset test");
   end
 
 endmodule
