@@ -69,10 +69,9 @@ asensor [start reset_n learn hot_speed hot_speed cold_speed1 cold_speed0 q_max_i
 * frame and burst timing, all in events
 * A NAND ring at half the frame time rises at every frame time plus 2 us, and
 * each rise opens a 15 us burst of the 2 MHz clock, one cycle longer than the
-* sequence. A periodic analog pulse
-* would do the same, but ngspice drops some of its breakpoints at this period
-* and a burst can then fall between two time points. A first burst at 2 us,
-* with no FRAME, releases RESET_N.
+* sequence. A periodic analog pulse would do the same, but ngspice drops some
+* of its breakpoints at this period and a burst can then fall between two time
+* points. A first burst at 2 us, with no FRAME, releases RESET_N.
 .model frame_ring d_nand(rise_delay={frame_time/2} fall_delay={frame_time/2} input_load=1f)
 .model burst_delay d_buffer(rise_delay=15u fall_delay=15u input_load=1f)
 .model ring d_nand(rise_delay=250n fall_delay=250n input_load=1f)
