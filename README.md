@@ -62,7 +62,7 @@ The project adds rows of its own from its design review:
 
 A whole-cell run of 68 frames takes about 3 minutes of one core (10 frames in
 32 s at tt). In the CI run on a clean clone of this version, `make check`
-took 1352 s of wall time on 8 cores, most of it in the 78 offset runs. The 200-sample threshold run
+took 1287 s of wall time on 8 cores, most of it in the 78 offset runs. The 200-sample threshold run
 (`make offset-200`) has not been run yet, so no result is recorded for it.
 
 Everything that is not met or not built yet stands in `signoff/pending` with
