@@ -27,14 +27,14 @@ vrst_source vrst_source 0 {vrst}
 rrst vrst_source vrst 1k
 vmid_source vmid_source 0 {vmid}
 rmid vmid_source vmid 1k
-xbias vdd 0 vbp bench_bias
+xbias vdd 0 vbp vbn bench_bias
 
 * photodiode and light
 xpd pd 0 photodiode
 blight pd 0 i={light_bright}+({light_dim}-{light_bright})*v(dim)/{vdd}
 
 * pixel
-xpix vdd 0 pd vbp vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
+xpix vdd 0 pd vbp vbn vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
 
 * control drivers
 xdrive1 pd_reset_in 0 0 vdrv vdrv pd_reset sky130_fd_sc_hd__buf_2

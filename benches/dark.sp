@@ -13,7 +13,7 @@ vdrive DRIVE 0 {vdd}
 vsupply_bias BIAS_SUPPLY 0 {vdd}
 vss VSS 0 0
 vreset_level VRST 0 {vrst}
-xbias BIAS_SUPPLY VSS VBP bench_bias
+xbias BIAS_SUPPLY VSS VBP VBN bench_bias
 
 * photodiode, no light
 xphotodiode PD VSS photodiode

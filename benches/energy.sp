@@ -13,7 +13,7 @@ begzone energy a frame with both memories updating
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vbp bench_bias
+xbias vdd_bias 0 vbp vbn bench_bias
 vmid_source vmid_source 0 {vmid}
 rmid vmid_source vmid 1k
 vrst_source vrst_source 0 {vrst}
@@ -25,13 +25,13 @@ xpd pd 0 photodiode
 ilight pd 0 {light}
 
 * pixel
-xpix vdd 0 pd vbp vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
+xpix vdd 0 pd vbp vbn vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
 
 * bench pulses, one frame at each multiple of the frame time
 vpd_reset pd_reset_in 0 pulse(0 {vdd} 10u 2n 2n 1u {frame_time})
 vbuffer_on buffer_on_in 0 pulse(0 {vdd} {frame_time} 2n 2n 10u {frame_time})
 vsample sample_in 0 pulse(0 {vdd} {frame_time} 2n 2n 9.5u {frame_time})
-vcompare compare_in 0 pulse(0 {vdd} {frame_time+8u} 2n 2n 0.5u {frame_time})
+vcompare compare_in 0 pulse(0 {vdd} {frame_time+8u} 2n 2n 1u {frame_time})
 vupdate update_in 0 pulse(0 {vdd} {frame_time+10.5u} 2n 2n 3u {frame_time})
 vhold hold_in 0 pulse({vdd} 0 {frame_time} 2n 2n 14u {frame_time})
 xdrive1 pd_reset_in 0 0 vdrv vdrv pd_reset sky130_fd_sc_hd__buf_2

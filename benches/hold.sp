@@ -14,7 +14,7 @@ begzone bound drift over a 1.1 s hold at 15 fps
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 vbp bench_bias
+xbias vdd_bias 0 vbp vbn bench_bias
 vmid_source vmid_source 0 {vmid}
 rmid vmid_source vmid 1k
 vrst_source vrst_source 0 pwl(0 {pd_top} {15*write_time+9.5u} {pd_top} {15*write_time+9.6u} {pd_bottom}
@@ -23,7 +23,7 @@ rrst vrst_source vrst 1k
 
 * pixel in the dark
 xpd pd 0 photodiode
-xpix vdd 0 pd vbp vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
+xpix vdd 0 pd vbp vbn vrst vmid pd_reset buffer_on sample compare update_max update_min hold q_max q_min begzone_pixel
 
 * write frames, then hold frames with no update
 vpd_reset_write pd_reset_write 0 pulse(0 {vdd} 10u 2n 2n 1u {write_time} 31)
@@ -32,8 +32,8 @@ vbuffer_on_write buffer_on_write 0 pulse(0 {vdd} {write_time} 2n 2n 10u {write_t
 vbuffer_on_hold buffer_on_in buffer_on_write pulse(0 {vdd} {hold_start} 2n 2n 10u {hold_frame})
 vsample_write sample_write 0 pulse(0 {vdd} {write_time} 2n 2n 9.5u {write_time} 30)
 vsample_hold sample_in sample_write pulse(0 {vdd} {hold_start} 2n 2n 9.5u {hold_frame})
-vcompare_write compare_write 0 pulse(0 {vdd} {write_time+8u} 2n 2n 0.5u {write_time} 30)
-vcompare_hold compare_in compare_write pulse(0 {vdd} {hold_start+8u} 2n 2n 0.5u {hold_frame})
+vcompare_write compare_write 0 pulse(0 {vdd} {write_time+8u} 2n 2n 1u {write_time} 30)
+vcompare_hold compare_in compare_write pulse(0 {vdd} {hold_start+8u} 2n 2n 1u {hold_frame})
 vhold_write hold_write 0 pulse({vdd} 0 {write_time} 2n 2n 14u {write_time} 30)
 vhold_hold hold_in hold_write pulse(0 {-vdd} {hold_start} 2n 2n 14u {hold_frame})
 vupdate_max update_max_in 0 pulse(0 {vdd} {write_time+10.5u} 2n 2n 3u {write_time} 15)

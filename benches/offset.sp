@@ -1,27 +1,28 @@
-Built-in threshold of the comparators
+Built-in threshold, hysteresis and decision time of the comparators
 
 .include spice/begzone_pixel.spice
 .include spice/photodiode.spice
 .include spice/bias.spice
 
 * row conditions
-* direction 1 ramps VP up through VMAX (max comparator), -1 ramps it down
-* through VMIN (min comparator). level is the photodiode level of the bounds.
+* direction 1 tests the max comparator with VP above VMAX, -1 the min
+* comparator with VP below VMIN. level is the photodiode level at which both
+* bounds are written.
 .param direction=1
 .param level=0.35
 .param vmid={vdd/2}
 
-* light for the ramp
-* A short strong pulse moves VP about 20 mV past the bound, then VP creeps at
-* about 0.5 mV per decision, so the threshold is interpolated to 0.25 mV.
-.param ramp_start=30u
-.param jump_time=4u
-.param jump_light=1.1n
-.param creep_light=110p
-.param light_sign={-direction}
+* bench frames
+* Each frame idles as long as a 30 fps frame, so that every decision starts
+* from the state that the comparator reaches in the sensor.
+.param frame_time=33.3333333m start_time=1u write_frames=6
 
-* direction as a node, for the control section
+* conditions as nodes, for the control section
 vdirection DIRECTION_LEVEL 0 {direction}
+vlevel BOUND_LEVEL 0 {level}
+vframe FRAME_PERIOD 0 {frame_time}
+vstart_time FIRST_FRAME 0 {start_time}
+vwrite_count WRITE_FRAMES 0 {write_frames}
 
 * supplies and bench bias
 vpixel VDD 0 {vdd}
@@ -30,152 +31,258 @@ vsupply_bias BIAS_SUPPLY 0 {vdd}
 vss VSS 0 0
 vreset_level VRST 0 {level}
 vmid_level VMID 0 {vmid}
-xbias BIAS_SUPPLY VSS VBP bench_bias
+xbias BIAS_SUPPLY VSS VBP VBN bench_bias
 
-* photodiode and light
+* dark photodiode, set through the reset switch at the start of each frame
 xphotodiode PD VSS photodiode
-ilight PD VSS pwl(0 0 {ramp_start} 0 {ramp_start+10n} {light_sign*jump_light}
-+ {ramp_start+jump_time} {light_sign*jump_light} {ramp_start+jump_time+10n} {light_sign*creep_light})
 
-* pulse sources, 5 ns edges
-* Six SAMPLE and UPDATE pairs, 4 us apart, write both bounds to VP. COMPARE
-* runs at 1 MHz from 16.5 us on, so the last three UPDATEs end 0.3 us after a
-* compare, as in a frame. SAMPLE then stays high and HOLD low for the ramp,
-* as during the compare of a frame, because HOLD with SAMPLE high would tie
-* VP to VMID through the T-switch.
-vreset_in RESET_IN 0 pwl(0 0 0.5u 0 0.505u {vdd} 1.5u {vdd} 1.505u 0)
-von_in ON_IN 0 pwl(0 0 2u 0 2.005u {vdd})
-vsample_in SAMPLE_IN 0 pwl(0 0
-+ 2u 0 2.005u {vdd} 3.3u {vdd} 3.305u 0
-+ 6u 0 6.005u {vdd} 7.3u {vdd} 7.305u 0
-+ 10u 0 10.005u {vdd} 11.3u {vdd} 11.305u 0
-+ 14u 0 14.005u {vdd} 15.3u {vdd} 15.305u 0
-+ 18u 0 18.005u {vdd} 19.3u {vdd} 19.305u 0
-+ 22u 0 22.005u {vdd} 23.3u {vdd} 23.305u 0
-+ 26u 0 26.005u {vdd})
-vupdate_in UPDATE_IN 0 pwl(0 0
-+ 3.6u 0 3.605u {vdd} 5.3u {vdd} 5.305u 0
-+ 7.6u 0 7.605u {vdd} 9.3u {vdd} 9.305u 0
-+ 11.6u 0 11.605u {vdd} 13.3u {vdd} 13.305u 0
-+ 15.6u 0 15.605u {vdd} 17.3u {vdd} 17.305u 0
-+ 19.6u 0 19.605u {vdd} 21.3u {vdd} 21.305u 0
-+ 23.6u 0 23.605u {vdd} 25.3u {vdd} 25.305u 0)
-vhold_in HOLD_IN 0 pwl(0 {vdd} 1.9u {vdd} 1.905u 0)
-vcompare_in COMPARE_IN 0 pulse(0 {vdd} 16.5u 5n 5n 0.495u 1u)
+* frame clock
+* A NAND ring at half the frame time rises once a frame, and delayed copies
+* of it make the pulses. Frame k starts at start_time + k frame_time.
+vstart START 0 pwl(0 0 {start_time} 0 {start_time+1n} {vdd})
+vwrite WRITE 0 pwl(0 {vdd} {start_time+(write_frames+0.5)*frame_time} {vdd}
++ {start_time+(write_frames+0.5)*frame_time+1n} 0)
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1p t_rise=1n t_fall=1n)
+.model frame_ring d_nand(rise_delay={frame_time/2} fall_delay={frame_time/2} input_load=1f)
+.model both d_and(rise_delay=1n fall_delay=1n input_load=1f)
+.model not_both d_nand(rise_delay=1n fall_delay=1n input_load=1f)
+.model late_1u d_buffer(rise_delay=1u fall_delay=1u input_load=1f)
+.model late_9u d_buffer(rise_delay=9u fall_delay=9u input_load=1f)
+.model late_10u d_buffer(rise_delay=10u fall_delay=10u input_load=1f)
+.model late_10u5 d_buffer(rise_delay=10.5u fall_delay=10.5u input_load=1f)
+.model late_11u d_buffer(rise_delay=11u fall_delay=11u input_load=1f)
+.model late_11u5 d_buffer(rise_delay=11.5u fall_delay=11.5u input_load=1f)
+.model late_14u5 d_buffer(rise_delay=14.5u fall_delay=14.5u input_load=1f)
+.model late_15u d_buffer(rise_delay=15u fall_delay=15u input_load=1f)
+astart [START WRITE] [d_start d_write] to_digital
+aframe [d_start d_frame] d_frame frame_ring
+adelay1 d_frame d_at_1u late_1u
+adelay2 d_frame d_at_9u late_9u
+adelay3 d_frame d_at_10u late_10u
+adelay4 d_frame d_at_10u5 late_10u5
+adelay5 d_frame d_at_11u late_11u
+adelay6 d_frame d_at_11u5 late_11u5
+adelay7 d_frame d_at_14u5 late_14u5
+adelay8 d_frame d_at_15u late_15u
+
+* frame pulses
+* PD is reset to the test level first, then the sequence of a sensor frame
+* follows 1 us later: buffer and sample on, compare at 8 us, sample off,
+* buffer off, and in the writing frames one update.
+apd_reset [d_frame ~d_at_1u] d_pd_reset both
+abuffer_on [d_at_1u ~d_at_11u] d_buffer_on both
+asample [d_at_1u ~d_at_10u5] d_sample both
+acompare [d_at_9u ~d_at_10u] d_compare both
+aupdate_window [d_at_11u5 ~d_at_14u5] d_update_window both
+aupdate [d_update_window d_write] d_update both
+ahold [d_at_1u ~d_at_15u] d_hold not_both
+apulses [d_pd_reset d_buffer_on d_sample d_compare d_update d_hold]
++ [pd_reset_in buffer_on_in sample_in compare_in update_in hold_in] to_analog
 
 * drivers
-xdrive_reset RESET_IN VSS VSS DRIVE DRIVE PD_RESET sky130_fd_sc_hd__buf_2
-xdrive_on ON_IN VSS VSS DRIVE DRIVE BUFFER_ON sky130_fd_sc_hd__buf_2
-xdrive_sample SAMPLE_IN VSS VSS DRIVE DRIVE SAMPLE sky130_fd_sc_hd__buf_2
-xdrive_compare COMPARE_IN VSS VSS DRIVE DRIVE COMPARE sky130_fd_sc_hd__buf_2
-xdrive_update_max UPDATE_IN VSS VSS DRIVE DRIVE UPDATE_MAX sky130_fd_sc_hd__buf_2
-xdrive_update_min UPDATE_IN VSS VSS DRIVE DRIVE UPDATE_MIN sky130_fd_sc_hd__buf_2
-xdrive_hold HOLD_IN VSS VSS DRIVE DRIVE HOLD sky130_fd_sc_hd__buf_2
+xdrive_reset pd_reset_in VSS VSS DRIVE DRIVE PD_RESET sky130_fd_sc_hd__buf_2
+xdrive_on buffer_on_in VSS VSS DRIVE DRIVE BUFFER_ON sky130_fd_sc_hd__buf_2
+xdrive_sample sample_in VSS VSS DRIVE DRIVE SAMPLE sky130_fd_sc_hd__buf_2
+xdrive_compare compare_in VSS VSS DRIVE DRIVE COMPARE sky130_fd_sc_hd__buf_2
+xdrive_update_max update_in VSS VSS DRIVE DRIVE UPDATE_MAX sky130_fd_sc_hd__buf_2
+xdrive_update_min update_in VSS VSS DRIVE DRIVE UPDATE_MIN sky130_fd_sc_hd__buf_2
+xdrive_hold hold_in VSS VSS DRIVE DRIVE HOLD sky130_fd_sc_hd__buf_2
 
-* bounds start near VP, so that six updates leave a few mV
+* bounds start near VP, so that the writing frames leave a few mV
 .ic v(xpixel.vmax)={level+0.6} v(xpixel.vmin)={level+0.6}
 
 * pixel and the flag receivers
-xpixel VDD VSS PD VBP VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX UPDATE_MIN HOLD Q_MAX Q_MIN begzone_pixel
+xpixel VDD VSS PD VBP VBN VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX UPDATE_MIN HOLD Q_MAX Q_MIN begzone_pixel
 xreceive_max Q_MAX VSS VSS DRIVE DRIVE FLAG_MAX sky130_fd_sc_hd__buf_1
 xreceive_min Q_MIN VSS VSS DRIVE DRIVE FLAG_MIN sky130_fd_sc_hd__buf_1
 
-* Keep the step at 5 ns or less. At 20 ns and more a near-balanced latch at
-* ff_hot can settle on the wrong side within one step.
-.tran 10n 200u 0 5n
-.save v(DIRECTION_LEVEL) v(DRIVE) v(xpixel.vp) v(xpixel.vmax) v(xpixel.vmin) v(FLAG_MAX) v(FLAG_MIN)
+.tran 10n {start_time+45*frame_time} 0 1m
+.save v(DIRECTION_LEVEL) v(BOUND_LEVEL) v(FRAME_PERIOD) v(FIRST_FRAME) v(WRITE_FRAMES) v(DRIVE)
++ v(xpixel.vp) v(xpixel.vmax) v(xpixel.vmin) v(COMPARE) v(Q_MAX) v(Q_MIN) v(FLAG_MAX) v(FLAG_MIN)
 
 .control
 set num_threads=1
 
-* write the bounds, then run the ramp until a flag is still held 0.5 us later
-* Q can rise for a moment while both latch nodes sag together, a few mV
-* below the threshold, so every stop on a rising flag is checked once the
-* output latch holds the decision.
-stop when time > 30u
+* write the bounds, then read the conditions
+let stop_time = 0.5e-3
+stop when time > $&stop_time
 run
 delete all
 let up = v(DIRECTION_LEVEL)[0]
-let held = 0
-let checks = 0
-while checks < 200
-  if up > 0
-    stop when v(FLAG_MAX) > 0.8
-  else
-    stop when v(FLAG_MIN) > 0.8
-  end
-  resume
-  delete all
-  let now = time[length(time) - 1]
-  if now > 199e-6
-    break
-  end
-  let check_time = now + 0.5e-6
-  stop when time > $&check_time
-  resume
-  delete all
-  if up > 0
-    let held = v(FLAG_MAX)[length(time) - 1]
-  else
-    let held = v(FLAG_MIN)[length(time) - 1]
-  end
-  if held > 0.8
-    let end_time = now + 1e-6
-    stop when time > $&end_time
-    resume
-    delete all
-    break
-  end
-  let checks = checks + 1
-end
-
-* pick the comparator under test
+let level = v(BOUND_LEVEL)[0]
+let frame_time = v(FRAME_PERIOD)[0]
+let start_time = v(FIRST_FRAME)[0]
+let frame = v(WRITE_FRAMES)[0]
+let supply = v(DRIVE)[0]
+let stop_time = start_time + (frame + 0.5) * frame_time
+stop when time > $&stop_time
+resume
+delete all
 if up > 0
-  let bound = v(xpixel.vmax)
-  let flag = v(FLAG_MAX)
-  let difference = v(xpixel.vp) - v(xpixel.vmax)
+  let q_last = v(FLAG_MAX)[length(time) - 1]
 else
-  let bound = v(xpixel.vmin)
-  let flag = v(FLAG_MIN)
-  let difference = v(xpixel.vmin) - v(xpixel.vp)
+  let q_last = v(FLAG_MIN)[length(time) - 1]
 end
+let q_last = q_last gt supply / 2
 
-* bound level after writing, just before the edge of the ramp's first decision
-meas tran bound_v find bound at=29.49u
-
-* walk the decisions on a 10 ns grid
-* Each difference is taken at its clock edge and each flag 0.95 us later,
-* while the output latch holds it. A flag at the first decision after the
-* jump means the threshold lies below the ramp, and the run gives no value.
-let last = floor((time[length(time) - 1] - 1.45e-6) / 1e-6)
-set last_decision = "$&last"
-linearize bound flag difference v(DRIVE)
-let half_supply = 0.5 * v(DRIVE)[0]
-let step = 10e-9
-let first_decision = 35
-let last_decision = $last_decision
-let decision = first_decision
-let threshold_mv = -1
-while decision <= last_decision
-  let edge = floor((decision * 1e-6 + 0.5e-6) / step + 0.5)
-  let sample = floor((decision * 1e-6 + 1.45e-6) / step + 0.5)
-  let edge_difference = difference[edge]
-  if flag[sample] > half_supply
-    if decision > first_decision
-      let threshold_mv = 500 * (edge_difference + previous_difference)
-    else
-      echo "offset: flagged at the first decision of the ramp, $&edge_difference V past the bound"
-    end
-    break
+* search each threshold from its own prior state of Q
+* Stage 1 bisects the set threshold, each test frame following a frame
+* that left Q at 0; stage 2 bisects the release threshold after a Q of 1;
+* stages 3 and 4 repeat one decision 5 mV past each threshold and time it.
+* A frame that only brings Q to the state that a test needs is a preset.
+let stage = 1
+let tests = 0
+let steps = 7
+let low = 0.025
+let high = 0.08
+let set_offset = 0
+let release_offset = 0
+let low_seen = 0
+let high_seen = 0
+let low_mv = 0
+let high_mv = 0
+let set_mv = 0
+let release_mv = 0
+let set_ns = 0
+let release_ns = 0
+let bound_v = 0
+let failed = 0
+let edge = supply / 20
+let half = supply / 2
+let rising = 0.9 * supply
+let falling = 0.1 * supply
+while stage < 5
+  let prior = 0
+  if stage = 2
+    let prior = 1
   end
-  let previous_difference = edge_difference
-  let decision = decision + 1
+  if stage = 4
+    let prior = 1
+  end
+  let test = 0
+  if q_last = prior
+    let test = 1
+    let difference = (low + high) / 2
+    if stage = 3
+      let difference = set_offset + 0.005
+    end
+    if stage = 4
+      let difference = release_offset - 0.005
+    end
+  else
+    let difference = 0
+    if prior > 0
+      let difference = 0.12
+    end
+  end
+
+  * set the photodiode level of the next frame, then run the frame
+  let pd_level = level + up * difference
+  alter vreset_level dc = $&pd_level
+  let frame = frame + 1
+  let stop_time = start_time + (frame + 0.5) * frame_time
+  stop when time > $&stop_time
+  resume
+  delete all
+
+  * read the flag, the difference at the compare edge and the timing
+  if up > 0
+    let q_now = v(FLAG_MAX)[length(time) - 1] gt half
+    meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
+    meas tran bound_now find v(xpixel.vmax) when v(COMPARE)=$&edge rise=LAST
+    let measured = input_now - bound_now
+  else
+    let q_now = v(FLAG_MIN)[length(time) - 1] gt half
+    meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
+    meas tran bound_now find v(xpixel.vmin) when v(COMPARE)=$&edge rise=LAST
+    let measured = bound_now - input_now
+  end
+  meas tran clock_edge when v(COMPARE)=$&half rise=LAST
+  if test > 0
+    let measured_mv = 1000 * measured
+    echo "frame $&frame stage $&stage difference_mv $&measured_mv q $&q_now"
+    if stage < 3
+      let tests = tests + 1
+      if q_now > 0
+        let high = difference
+        let high_mv = measured_mv
+        let high_seen = 1
+      else
+        let low = difference
+        let low_mv = measured_mv
+        let low_seen = 1
+      end
+      if tests = steps
+        if low_seen * high_seen = 0
+          echo "offset: stage $&stage found no threshold between 25 and 80 mV"
+          let failed = 1
+        end
+        if stage = 1
+          let set_mv = (low_mv + high_mv) / 2
+          let set_offset = (low + high) / 2
+          let bound_v = bound_now
+        else
+          let release_mv = (low_mv + high_mv) / 2
+          let release_offset = (low + high) / 2
+        end
+        let stage = stage + 1
+        let tests = 0
+        let low = 0.025
+        let high = 0.08
+        let low_seen = 0
+        let high_seen = 0
+      end
+    else
+      if q_now = prior
+        echo "offset: no decision 5 mV past the threshold in stage $&stage"
+        let failed = 1
+      end
+      if stage = 3
+        if up > 0
+          meas tran flag_edge when v(Q_MAX)=$&rising rise=LAST
+        else
+          meas tran flag_edge when v(Q_MIN)=$&rising rise=LAST
+        end
+        let set_ns = 1e9 * (flag_edge - clock_edge)
+      else
+        if up > 0
+          meas tran flag_edge when v(Q_MAX)=$&falling fall=LAST
+        else
+          meas tran flag_edge when v(Q_MIN)=$&falling fall=LAST
+        end
+        let release_ns = 1e9 * (flag_edge - clock_edge)
+      end
+      let stage = stage + 1
+    end
+  end
+  let q_last = q_now
+  if frame > 44
+    echo "offset: the search ran out of frames"
+    let failed = 1
+    let stage = 5
+  end
 end
 
-if threshold_mv < 0
-  echo "offset: no threshold between decisions $&first_decision and $&last_decision"
-else
+* report
+if failed = 0
+  let threshold_mv = set_mv
+  if abs(release_mv - 50) > abs(set_mv - 50)
+    let threshold_mv = release_mv
+  end
+  let hysteresis_mv = abs(set_mv - release_mv)
+  let decision_ns = set_ns
+  if release_ns > set_ns
+    let decision_ns = release_ns
+  end
+  echo "bound_v = $&bound_v"
+  echo "set_mv = $&set_mv"
+  echo "release_mv = $&release_mv"
   echo "threshold_mv = $&threshold_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+  echo "set_ns = $&set_ns"
+  echo "release_ns = $&release_ns"
+  echo "decision_ns = $&decision_ns"
 end
 .endc
 

@@ -24,7 +24,7 @@ vsupply_bias BIAS_SUPPLY 0 {vdd}
 vss VSS 0 0
 vreset_level VRST 0 {vrst}
 vmid_level VMID 0 {vmid}
-xbias BIAS_SUPPLY VSS VBP bench_bias
+xbias BIAS_SUPPLY VSS VBP VBN bench_bias
 
 * photodiode and light
 xphotodiode PD VSS photodiode
@@ -48,7 +48,7 @@ xdrive_update_min VSS VSS VSS DRIVE DRIVE UPDATE_MIN sky130_fd_sc_hd__buf_2
 xdrive_hold HOLD_IN VSS VSS DRIVE DRIVE HOLD sky130_fd_sc_hd__buf_2
 
 * pixel
-xpixel VDD VSS PD VBP VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX UPDATE_MIN HOLD Q_MAX Q_MIN begzone_pixel
+xpixel VDD VSS PD VBP VBN VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX UPDATE_MIN HOLD Q_MAX Q_MIN begzone_pixel
 
 .tran 5n 70u 0 20n
 .save v(SPAN_LEVEL) v(PD) v(xpixel.xmax.top) v(xpixel.xmin.top) i(vpixel)

@@ -23,7 +23,7 @@ module begzone_ctrl (
 
   // Edges after the strobe edge, 0.5 us each
   localparam logic [4:0] COMPARE_RISE  = 5'd16;
-  localparam logic [4:0] COMPARE_FALL  = 5'd17;
+  localparam logic [4:0] COMPARE_FALL  = 5'd18;
   localparam logic [4:0] SAMPLE_FALL   = 5'd19;
   localparam logic [4:0] PD_RESET_RISE = 5'd20;
   localparam logic [4:0] DECIDE        = 5'd21;

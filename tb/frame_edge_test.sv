@@ -19,7 +19,7 @@ module frame_edge_test;
     pd_reset  = edge_index >= 20 && edge_index <= 21;
     buffer_on = edge_index <= 19;
     sample    = edge_index <= 18;
-    compare   = edge_index == 16;
+    compare   = edge_index >= 16 && edge_index <= 17;
     hold      = edge_index >= 28;
     busy      = edge_index <= 27;
     return {pd_reset, buffer_on, sample, compare,
