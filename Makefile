@@ -6,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
-all: netlists rtl
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
+all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
 
@@ -21,6 +21,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# Draw the leaf layouts
+# The GDS is removed first and looked for after, because Magic exits 0 even when a script stops.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/frontend.gds
+layout: $(LAYOUTS)
+build/layout/%.gds: layout/%.tcl
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "make: no magicrc at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { echo "make: $< wrote no $@ (see $(@D)/$*.log)" >&2; exit 1; }
 
 # Controller RTL and its tests
 RTL := rtl/begzone_ctrl.sv
@@ -54,12 +67,12 @@ synth-check: $(RTL)
 
 # Check the tools that the checks run
 tools:
-	@for tool in tclsh xschem ngspice iverilog vvp yosys signoff; do \
+	@for tool in tclsh xschem magic ngspice iverilog vvp yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
 # Run the whole cell at the typical corner and print its frames
-sim: tools netlists rtl
+sim: tools netlists rtl layout
 	signoff sim $(CONFIG) cell --corner tt --at vdd=1.8
 	tclsh benches/frames.tcl --table build/signoff/begzone.sim.cell/spec/cell/tt_vdd_1.8/run.log
 
@@ -68,26 +81,26 @@ test: tools
 	tclsh tests/all.tcl
 
 # Run a dark frame at ff_hot and 15 fps; its row fails under 0.5 V at the read
-dark: tools netlists
+dark: tools netlists layout
 	signoff sim $(CONFIG) dark --corner ff_hot
 
 # Record the 200-sample threshold spread at ss_cold, outside CI
 # About 9 CPU-hours: 400 offset runs of 80 s each.
 JOBS ?= 4
-offset-200: tools netlists
+offset-200: tools netlists layout
 	@mkdir -p runs
 	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) offset --corner ss_cold --samples 200 --out build/signoff/offset-200 | tee build/signoff/offset-200.log
 	{ echo "offset bench, 200 mismatch samples at ss_cold, schematic"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
 	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
 
 # Sign off, then print what stays open
-signoff: tools netlists rtl
+signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # Everything that CI runs
-check: tools netlists rtl tb-reset tb-frame synth-check test dark signoff
+check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
 
 clean:
 	rm -rf build
