@@ -28,7 +28,6 @@ against 15 pA at L = 0.15. The bench reference
 sits under a copy of it.} 420 -180 0 0 0.2 0.2 {}
 T {local inverter: minimum nfet, pfet at L = 0.5
 for the same leakage reason} -100 200 0 0 0.2 0.2 {}
-T {estimated wire loads, replaced by extraction} 420 200 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -220 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -200 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 -180 0 0 {name=p3 lab=PD}
@@ -67,15 +66,3 @@ C {lab_pin.sym} 20 230 0 0 {name=l21 lab=ENABLE_B}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=BUFFER_ON}
 C {lab_pin.sym} 20 290 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 260 0 0 {name=l24 lab=VSS}
-C {capa.sym} 440 280 0 0 {name=CWPD m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 440 250 0 0 {name=l25 lab=PD}
-C {lab_pin.sym} 440 310 0 0 {name=l26 lab=VSS}
-C {capa.sym} 540 280 0 0 {name=CWVP m=1 value=1.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 540 250 0 0 {name=l27 lab=VP}
-C {lab_pin.sym} 540 310 0 0 {name=l28 lab=VSS}
-C {capa.sym} 640 280 0 0 {name=CWVBP m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 640 250 0 0 {name=l29 lab=VBP}
-C {lab_pin.sym} 640 310 0 0 {name=l30 lab=VSS}
-C {capa.sym} 740 280 0 0 {name=CWENABLE m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 740 250 0 0 {name=l31 lab=ENABLE_B}
-C {lab_pin.sym} 740 310 0 0 {name=l32 lab=VSS}
