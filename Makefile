@@ -98,6 +98,7 @@ signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/frontend.toml
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
