@@ -50,16 +50,20 @@ save v(xpix.xmax.top) v(xpix.vmax) v(xpix.xmin.top) v(xpix.vmin)
 run
 
 * update fraction at frame 16, injection at the settled frame 15
+* Injection is referred to the level that C1 holds while SAMPLE is still high,
+* so that injection over alpha is the bound's steady error against V_P. Once
+* SAMPLE falls, C1 also carries the outer half's channel charge, which the
+* outer half takes back when it closes for the update.
 foreach memory max min
   meas tran top_16 find v(xpix.x{$memory}.top) at=330.4u
   meas tran before_16 find v(xpix.v{$memory}) at=330.4u
   meas tran after_16 find v(xpix.v{$memory}) at=336u
-  meas tran top_15 find v(xpix.x{$memory}.top) at=310.4u
+  meas tran sampled_15 find v(xpix.x{$memory}.top) at=309.4u
   meas tran before_15 find v(xpix.v{$memory}) at=310.4u
   meas tran after_15 find v(xpix.v{$memory}) at=316u
   let alpha = (after_16 - before_16) / (top_16 - before_16)
   let vdiff_mv = 1000 * (top_16 - before_16)
-  let injection_mv = 1000 * ((after_15 - before_15) - alpha * (top_15 - before_15))
+  let injection_mv = 1000 * ((after_15 - before_15) - alpha * (sampled_15 - before_15))
   echo "memory $memory"
   print alpha vdiff_mv injection_mv
 end
