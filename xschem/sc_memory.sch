@@ -10,15 +10,15 @@ T {sample gate: minimum size, VP settles through it in a few ns} -100 -140 0 0 0
 T {T-switch outer half: minimum size, closed with SAMPLE or UPDATE} 140 -120 0 0 0.2 0.2 {}
 T {T-switch inner half: the only junctions on BOUND.
 pfet_01v8_lvt drain (12 fA/um of perimeter at 70 C) against the
-nfet_g5v0d10v5 drain (16 fA at minimum size), pd=1.79 so the two
-cancel to about 0.1 fA over the window. Both are five times
+nfet_g5v0d10v5 drain (16 fA at minimum size). The p+ drain is drawn
+0.475 um long (ad=0.1995, pd=1.79) so the two cancel to about 0.1 fA
+over the window. Both are five times
 quieter than thin-oxide drains, so a 10 % junction spread
 costs under 2 fA. L=0.5 keeps lvt channel leakage out to 1.45 V.} 380 -240 0 0 0.2 0.2 {}
 T {shunt: midpoint to VMID while HOLD is high only} 600 -120 0 0 0.2 0.2 {}
 T {local inverters and NOR: minimum size, no static current} -100 230 0 0 0.2 0.2 {}
 T {C1: 2 units of 100 fF (6.92 um square)} -40 520 0 0 0.2 0.2 {}
 T {C2: 3 units of 100 fF, bottom plates on VSS} 260 520 0 0 0.2 0.2 {}
-T {estimated wire loads, replaced by extraction} 640 520 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -140 0 0 {name=p3 lab=VP}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=BOUND}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=UPDATE}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=MID}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 120 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.79 as=0.1218 ps=1.42 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 120 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1 ad=0.1995 pd=1.79 as=0.1218 ps=1.42 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 90 0 0 {name=l21 lab=MID}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=UPDATE_B}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=BOUND}
@@ -142,12 +142,3 @@ C {lab_pin.sym} 400 630 0 0 {name=l88 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C2C model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l89 lab=BOUND}
 C {lab_pin.sym} 500 630 0 0 {name=l90 lab=VSS}
-C {capa.sym} 700 600 0 0 {name=CWTOP value=1f m=1}
-C {lab_pin.sym} 700 570 0 0 {name=l91 lab=TOP}
-C {lab_pin.sym} 700 630 0 0 {name=l92 lab=VSS}
-C {capa.sym} 800 600 0 0 {name=CWMID value=0.5f m=1}
-C {lab_pin.sym} 800 570 0 0 {name=l93 lab=MID}
-C {lab_pin.sym} 800 630 0 0 {name=l94 lab=VSS}
-C {capa.sym} 900 600 0 0 {name=CWBOUND value=1f m=1}
-C {lab_pin.sym} 900 570 0 0 {name=l95 lab=BOUND}
-C {lab_pin.sym} 900 630 0 0 {name=l96 lab=VSS}
