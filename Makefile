@@ -5,8 +5,10 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := sc_memory
 
-.PHONY: all netlists rtl sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
 all: netlists rtl
 
 CONFIG := signoff/begzone.toml
@@ -21,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# Draw the leaf layouts
+layout: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
+	@test -f $(MAGICRC) || { echo "make: no magicrc at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "make: $< did not write $@" >&2; exit 1; }
 
 # Controller RTL and its tests
 RTL := rtl/begzone_ctrl.sv
@@ -81,13 +93,14 @@ offset-200: tools netlists
 	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
 
 # Sign off, then print what stays open
-signoff: tools netlists rtl
+signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/sc_memory.toml
 
 # Everything that CI runs
-check: tools netlists rtl tb-reset tb-frame synth-check test dark signoff
+check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
 
 clean:
 	rm -rf build
