@@ -5,6 +5,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := frontend sc_memory
 
 .PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
 all: netlists rtl layout
@@ -24,9 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Draw the leaf layouts
 # The GDS is removed first and looked for after, because Magic exits 0 even when a script stops.
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/frontend.gds
-layout: $(LAYOUTS)
+layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	@test -f $(MAGICRC) || { echo "make: no magicrc at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
@@ -99,6 +99,7 @@ signoff: tools netlists rtl layout
 	@cat signoff/pending
 	signoff run $(CONFIG)
 	signoff run signoff/frontend.toml
+	signoff run signoff/sc_memory.toml
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
