@@ -47,6 +47,9 @@ vwrite WRITE 0 pwl(0 {vdd} {start_time+(write_frames+0.5)*frame_time} {vdd}
 .model frame_ring d_nand(rise_delay={frame_time/2} fall_delay={frame_time/2} input_load=1f)
 .model both d_and(rise_delay=1n fall_delay=1n input_load=1f)
 .model not_both d_nand(rise_delay=1n fall_delay=1n input_load=1f)
+.model to_window dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1p t_rise=10n t_fall=10n)
+.model late_8u9 d_buffer(rise_delay=8.9u fall_delay=8.9u input_load=1f)
+.model late_10u6 d_buffer(rise_delay=10.6u fall_delay=10.6u input_load=1f)
 .model late_1u d_buffer(rise_delay=1u fall_delay=1u input_load=1f)
 .model late_9u d_buffer(rise_delay=9u fall_delay=9u input_load=1f)
 .model late_10u d_buffer(rise_delay=10u fall_delay=10u input_load=1f)
@@ -65,6 +68,8 @@ adelay5 d_frame d_at_11u late_11u
 adelay6 d_frame d_at_11u5 late_11u5
 adelay7 d_frame d_at_14u5 late_14u5
 adelay8 d_frame d_at_15u late_15u
+adelay9 d_frame d_at_8u9 late_8u9
+adelay10 d_frame d_at_10u6 late_10u6
 
 * frame pulses
 * PD is reset to the test level first, then the sequence of a sensor frame
@@ -79,6 +84,17 @@ aupdate [d_update_window d_write] d_update both
 ahold [d_at_1u ~d_at_15u] d_hold not_both
 apulses [d_pd_reset d_buffer_on d_sample d_compare d_update d_hold]
 + [pd_reset_in buffer_on_in sample_in compare_in update_in hold_in] to_analog
+
+* Bound the time step around each decision. A 5 MHz current into a bench
+* capacitor, on only from 8.9 to 10.6 us, keeps steps under about 10 ns
+* through its truncation error. Without it steps of 25 ns in the slow part
+* of a decision moved thresholds by up to 4 mV. XSPICE events every few ns
+* did the same job but upset the latch's Newton solution.
+awindow [d_at_8u9 ~d_at_10u6] d_window both
+awindow_out [d_window] [pace_window] to_window
+bpace 0 PACE i=v(pace_window)*10u*sin(2*pi*5e6*time)
+cpace PACE 0 1p
+rpace PACE 0 1meg
 
 * drivers
 xdrive_reset pd_reset_in VSS VSS DRIVE DRIVE PD_RESET sky130_fd_sc_hd__buf_2
@@ -238,18 +254,19 @@ while stage < 5
         echo "offset: no decision 5 mV past the threshold in stage $&stage"
         let failed = 1
       end
+      let search_from = clock_edge - 2e-6
       if stage = 3
         if up > 0
-          meas tran flag_edge when v(Q_MAX)=$&rising rise=LAST
+          meas tran flag_edge when v(Q_MAX)=$&rising rise=1 td=$&search_from
         else
-          meas tran flag_edge when v(Q_MIN)=$&rising rise=LAST
+          meas tran flag_edge when v(Q_MIN)=$&rising rise=1 td=$&search_from
         end
         let set_ns = 1e9 * (flag_edge - clock_edge)
       else
         if up > 0
-          meas tran flag_edge when v(Q_MAX)=$&falling fall=LAST
+          meas tran flag_edge when v(Q_MAX)=$&falling fall=1 td=$&search_from
         else
-          meas tran flag_edge when v(Q_MIN)=$&falling fall=LAST
+          meas tran flag_edge when v(Q_MIN)=$&falling fall=1 td=$&search_from
         end
         let release_ns = 1e9 * (flag_edge - clock_edge)
       end
