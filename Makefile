@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -92,6 +92,18 @@ offset-200: tools netlists layout
 	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) offset --corner ss_cold --samples 200 --out build/signoff/offset-200 | tee build/signoff/offset-200.log
 	{ echo "offset bench, 200 mismatch samples at ss_cold, schematic"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
 	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
+
+# Run each leaf's shortest bench at the crossed corners, outside CI
+# Every line that signoff prints goes to runs/crossed.txt, failures too.
+CROSSED := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high
+crossed: tools netlists layout
+	@mkdir -p runs build/signoff
+	{ echo "crossed corners: settle, alpha and offset benches, schematic comparator, extracted frontend and memory"; \
+	  for corner in $(CROSSED); do \
+	    signoff sim -j $(JOBS) benches/crossed.toml settle alpha offset --corner $$corner --samples 0 \
+	      --out build/signoff/crossed-$$corner 2>&1 | grep -E '^(row|settle|alpha|offset) ' || echo "crossed: signoff sim failed at $$corner"; \
+	  done; } > runs/crossed.txt
+	@cat runs/crossed.txt
 
 # Sign off, then print what stays open
 signoff: tools netlists rtl layout

@@ -81,7 +81,7 @@ C {lab_pin.sym} 320 390 0 0 {name=l41 lab=STOP}
 C {lab_pin.sym} 320 450 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 280 420 0 0 {name=l43 lab=RUN}
 C {lab_pin.sym} 320 420 0 0 {name=l44 lab=VSS}
-T {run switch: opens once Q agrees with the decision on the latch nodes,
+T {run switch: opens once Q holds the decision of the latch nodes,
 so the tail never drags TAIL and the pair drains to VSS. The pair then
 stays in weak inversion and lends no channel charge to a floating bound,
 which would otherwise be pulled down by tens of mV until the next reset.} 300 480 0 0 0.2 0.2 {}
@@ -120,10 +120,12 @@ C {lab_pin.sym} 1470 170 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1470 230 0 0 {name=l66 lab=LATCH_N}
 C {lab_pin.sym} 1430 200 0 0 {name=l67 lab=LATCH_P}
 C {lab_pin.sym} 1470 200 0 0 {name=l68 lab=VDD}
-T {reset: minimum pfets, all four nodes to VDD while CLK_D is low.
+T {reset: minimum pfets, all six nodes to VDD while CLK_D is low.
 Whichever node rises first dips the losing latch node for a moment
 through the trip point of its inverter, so the reset waits for the
-output latch to close.} 1000 260 0 0 0.2 0.2 {}
+output latch to close. PAIR_P and PAIR_N are reset too: left to the
+cascodes, the four INN fingers leak PAIR_N 0.1 V below PAIR_P in idle,
+which gave the two comparators thresholds 13 mV apart.} 1000 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 350 0 0 {name=MRESETLP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 320 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 1020 380 0 0 {name=l70 lab=LATCH_P}
@@ -144,209 +146,241 @@ C {lab_pin.sym} 1470 320 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 1470 380 0 0 {name=l82 lab=DRAIN_N}
 C {lab_pin.sym} 1430 350 0 0 {name=l83 lab=CLK_D}
 C {lab_pin.sym} 1470 350 0 0 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=MRESETPP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 470 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 1320 530 0 0 {name=l86 lab=PAIR_P}
+C {lab_pin.sym} 1280 500 0 0 {name=l87 lab=CLK_D}
+C {lab_pin.sym} 1320 500 0 0 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 500 0 0 {name=MRESETPN L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1470 470 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 1470 530 0 0 {name=l90 lab=PAIR_N}
+C {lab_pin.sym} 1430 500 0 0 {name=l91 lab=CLK_D}
+C {lab_pin.sym} 1470 500 0 0 {name=l92 lab=VDD}
 T {clock: CLK itself opens and closes the output gates, and CLK_D runs the
 reset and the tail about 1.5 ns later. The second inverter (L=1) drives
 a 20 fF MIM unit for that delay, which is long against the time step
 that a simulator takes over a clock edge too.} 1600 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MCLOCK1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l85 lab=CLK_B}
-C {lab_pin.sym} 1620 30 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 1580 0 0 0 {name=l87 lab=CLK}
-C {lab_pin.sym} 1620 0 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 1620 -30 0 0 {name=l93 lab=CLK_B}
+C {lab_pin.sym} 1620 30 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 1580 0 0 0 {name=l95 lab=CLK}
+C {lab_pin.sym} 1620 0 0 0 {name=l96 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 0 0 0 {name=MCLOCK1P L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 -30 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 1770 30 0 0 {name=l90 lab=CLK_B}
-C {lab_pin.sym} 1730 0 0 0 {name=l91 lab=CLK}
-C {lab_pin.sym} 1770 0 0 0 {name=l92 lab=VDD}
+C {lab_pin.sym} 1770 -30 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 1770 30 0 0 {name=l98 lab=CLK_B}
+C {lab_pin.sym} 1730 0 0 0 {name=l99 lab=CLK}
+C {lab_pin.sym} 1770 0 0 0 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MCLOCK2N L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 -30 0 0 {name=l93 lab=CLK_D}
-C {lab_pin.sym} 1920 30 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 1880 0 0 0 {name=l95 lab=CLK_B}
-C {lab_pin.sym} 1920 0 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 1920 -30 0 0 {name=l101 lab=CLK_D}
+C {lab_pin.sym} 1920 30 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 1880 0 0 0 {name=l103 lab=CLK_B}
+C {lab_pin.sym} 1920 0 0 0 {name=l104 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 0 0 0 {name=MCLOCK2P L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 -30 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 2070 30 0 0 {name=l98 lab=CLK_D}
-C {lab_pin.sym} 2030 0 0 0 {name=l99 lab=CLK_B}
-C {lab_pin.sym} 2070 0 0 0 {name=l100 lab=VDD}
+C {lab_pin.sym} 2070 -30 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 2070 30 0 0 {name=l106 lab=CLK_D}
+C {lab_pin.sym} 2030 0 0 0 {name=l107 lab=CLK_B}
+C {lab_pin.sym} 2070 0 0 0 {name=l108 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 0 0 0 {name=CDELAY model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l101 lab=CLK_D}
-C {lab_pin.sym} 2200 30 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 2200 -30 0 0 {name=l109 lab=CLK_D}
+C {lab_pin.sym} 2200 30 0 0 {name=l110 lab=VSS}
 T {latch node inverters: identical and minimum size, and the only load on
 LATCH_P and LATCH_N besides the latch itself, so both nodes carry the
 same load whatever Q holds. Their trip point near 0.75 V stays below the
 common-mode sag of both latch nodes before regeneration.} 1600 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MSETN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l103 lab=SET}
-C {lab_pin.sym} 1620 230 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 1580 200 0 0 {name=l105 lab=LATCH_P}
-C {lab_pin.sym} 1620 200 0 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 1620 170 0 0 {name=l111 lab=SET}
+C {lab_pin.sym} 1620 230 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 1580 200 0 0 {name=l113 lab=LATCH_P}
+C {lab_pin.sym} 1620 200 0 0 {name=l114 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 200 0 0 {name=MSETP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 170 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 1770 230 0 0 {name=l108 lab=SET}
-C {lab_pin.sym} 1730 200 0 0 {name=l109 lab=LATCH_P}
-C {lab_pin.sym} 1770 200 0 0 {name=l110 lab=VDD}
+C {lab_pin.sym} 1770 170 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 1770 230 0 0 {name=l116 lab=SET}
+C {lab_pin.sym} 1730 200 0 0 {name=l117 lab=LATCH_P}
+C {lab_pin.sym} 1770 200 0 0 {name=l118 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MCLEARN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 170 0 0 {name=l111 lab=CLEAR}
-C {lab_pin.sym} 1920 230 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} 1880 200 0 0 {name=l113 lab=LATCH_N}
-C {lab_pin.sym} 1920 200 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 1920 170 0 0 {name=l119 lab=CLEAR}
+C {lab_pin.sym} 1920 230 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 1880 200 0 0 {name=l121 lab=LATCH_N}
+C {lab_pin.sym} 1920 200 0 0 {name=l122 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 200 0 0 {name=MCLEARP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 170 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 2070 230 0 0 {name=l116 lab=CLEAR}
-C {lab_pin.sym} 2030 200 0 0 {name=l117 lab=LATCH_N}
-C {lab_pin.sym} 2070 200 0 0 {name=l118 lab=VDD}
+C {lab_pin.sym} 2070 170 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2070 230 0 0 {name=l124 lab=CLEAR}
+C {lab_pin.sym} 2030 200 0 0 {name=l125 lab=LATCH_N}
+C {lab_pin.sym} 2070 200 0 0 {name=l126 lab=VDD}
 T {output latch: NAND gates pass SET and CLEAR only while CLK is high,
 and a NAND pair holds Q while CLK is low. Minimum size.} 1600 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 350 0 0 {name=MGATESP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 320 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 1620 380 0 0 {name=l120 lab=SET_B}
-C {lab_pin.sym} 1580 350 0 0 {name=l121 lab=SET}
-C {lab_pin.sym} 1620 350 0 0 {name=l122 lab=VDD}
+C {lab_pin.sym} 1620 320 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 1620 380 0 0 {name=l128 lab=SET_B}
+C {lab_pin.sym} 1580 350 0 0 {name=l129 lab=SET}
+C {lab_pin.sym} 1620 350 0 0 {name=l130 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 350 0 0 {name=MGATESP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 320 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 1770 380 0 0 {name=l124 lab=SET_B}
-C {lab_pin.sym} 1730 350 0 0 {name=l125 lab=CLK}
-C {lab_pin.sym} 1770 350 0 0 {name=l126 lab=VDD}
+C {lab_pin.sym} 1770 320 0 0 {name=l131 lab=VDD}
+C {lab_pin.sym} 1770 380 0 0 {name=l132 lab=SET_B}
+C {lab_pin.sym} 1730 350 0 0 {name=l133 lab=CLK}
+C {lab_pin.sym} 1770 350 0 0 {name=l134 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 350 0 0 {name=MGATESN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 320 0 0 {name=l127 lab=SET_B}
-C {lab_pin.sym} 1920 380 0 0 {name=l128 lab=GATE_S}
-C {lab_pin.sym} 1880 350 0 0 {name=l129 lab=SET}
-C {lab_pin.sym} 1920 350 0 0 {name=l130 lab=VSS}
+C {lab_pin.sym} 1920 320 0 0 {name=l135 lab=SET_B}
+C {lab_pin.sym} 1920 380 0 0 {name=l136 lab=GATE_S}
+C {lab_pin.sym} 1880 350 0 0 {name=l137 lab=SET}
+C {lab_pin.sym} 1920 350 0 0 {name=l138 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 350 0 0 {name=MGATESN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 320 0 0 {name=l131 lab=GATE_S}
-C {lab_pin.sym} 2070 380 0 0 {name=l132 lab=VSS}
-C {lab_pin.sym} 2030 350 0 0 {name=l133 lab=CLK}
-C {lab_pin.sym} 2070 350 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 2070 320 0 0 {name=l139 lab=GATE_S}
+C {lab_pin.sym} 2070 380 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 2030 350 0 0 {name=l141 lab=CLK}
+C {lab_pin.sym} 2070 350 0 0 {name=l142 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=MGATECP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 470 0 0 {name=l135 lab=VDD}
-C {lab_pin.sym} 1620 530 0 0 {name=l136 lab=CLEAR_B}
-C {lab_pin.sym} 1580 500 0 0 {name=l137 lab=CLEAR}
-C {lab_pin.sym} 1620 500 0 0 {name=l138 lab=VDD}
+C {lab_pin.sym} 1620 470 0 0 {name=l143 lab=VDD}
+C {lab_pin.sym} 1620 530 0 0 {name=l144 lab=CLEAR_B}
+C {lab_pin.sym} 1580 500 0 0 {name=l145 lab=CLEAR}
+C {lab_pin.sym} 1620 500 0 0 {name=l146 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 500 0 0 {name=MGATECP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 470 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 1770 530 0 0 {name=l140 lab=CLEAR_B}
-C {lab_pin.sym} 1730 500 0 0 {name=l141 lab=CLK}
-C {lab_pin.sym} 1770 500 0 0 {name=l142 lab=VDD}
+C {lab_pin.sym} 1770 470 0 0 {name=l147 lab=VDD}
+C {lab_pin.sym} 1770 530 0 0 {name=l148 lab=CLEAR_B}
+C {lab_pin.sym} 1730 500 0 0 {name=l149 lab=CLK}
+C {lab_pin.sym} 1770 500 0 0 {name=l150 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MGATECN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 0 {name=l143 lab=CLEAR_B}
-C {lab_pin.sym} 1920 530 0 0 {name=l144 lab=GATE_C}
-C {lab_pin.sym} 1880 500 0 0 {name=l145 lab=CLEAR}
-C {lab_pin.sym} 1920 500 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 1920 470 0 0 {name=l151 lab=CLEAR_B}
+C {lab_pin.sym} 1920 530 0 0 {name=l152 lab=GATE_C}
+C {lab_pin.sym} 1880 500 0 0 {name=l153 lab=CLEAR}
+C {lab_pin.sym} 1920 500 0 0 {name=l154 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 500 0 0 {name=MGATECN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 470 0 0 {name=l147 lab=GATE_C}
-C {lab_pin.sym} 2070 530 0 0 {name=l148 lab=VSS}
-C {lab_pin.sym} 2030 500 0 0 {name=l149 lab=CLK}
-C {lab_pin.sym} 2070 500 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 2070 470 0 0 {name=l155 lab=GATE_C}
+C {lab_pin.sym} 2070 530 0 0 {name=l156 lab=VSS}
+C {lab_pin.sym} 2030 500 0 0 {name=l157 lab=CLK}
+C {lab_pin.sym} 2070 500 0 0 {name=l158 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MHOLDQP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 620 0 0 {name=l151 lab=VDD}
-C {lab_pin.sym} 1620 680 0 0 {name=l152 lab=Q}
-C {lab_pin.sym} 1580 650 0 0 {name=l153 lab=SET_B}
-C {lab_pin.sym} 1620 650 0 0 {name=l154 lab=VDD}
+C {lab_pin.sym} 1620 620 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 1620 680 0 0 {name=l160 lab=Q}
+C {lab_pin.sym} 1580 650 0 0 {name=l161 lab=SET_B}
+C {lab_pin.sym} 1620 650 0 0 {name=l162 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 650 0 0 {name=MHOLDQP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 620 0 0 {name=l155 lab=VDD}
-C {lab_pin.sym} 1770 680 0 0 {name=l156 lab=Q}
-C {lab_pin.sym} 1730 650 0 0 {name=l157 lab=Q_B}
-C {lab_pin.sym} 1770 650 0 0 {name=l158 lab=VDD}
+C {lab_pin.sym} 1770 620 0 0 {name=l163 lab=VDD}
+C {lab_pin.sym} 1770 680 0 0 {name=l164 lab=Q}
+C {lab_pin.sym} 1730 650 0 0 {name=l165 lab=Q_B}
+C {lab_pin.sym} 1770 650 0 0 {name=l166 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 650 0 0 {name=MHOLDQN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 620 0 0 {name=l159 lab=Q}
-C {lab_pin.sym} 1920 680 0 0 {name=l160 lab=STACK_Q}
-C {lab_pin.sym} 1880 650 0 0 {name=l161 lab=SET_B}
-C {lab_pin.sym} 1920 650 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 1920 620 0 0 {name=l167 lab=Q}
+C {lab_pin.sym} 1920 680 0 0 {name=l168 lab=STACK_Q}
+C {lab_pin.sym} 1880 650 0 0 {name=l169 lab=SET_B}
+C {lab_pin.sym} 1920 650 0 0 {name=l170 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 650 0 0 {name=MHOLDQN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 620 0 0 {name=l163 lab=STACK_Q}
-C {lab_pin.sym} 2070 680 0 0 {name=l164 lab=VSS}
-C {lab_pin.sym} 2030 650 0 0 {name=l165 lab=Q_B}
-C {lab_pin.sym} 2070 650 0 0 {name=l166 lab=VSS}
+C {lab_pin.sym} 2070 620 0 0 {name=l171 lab=STACK_Q}
+C {lab_pin.sym} 2070 680 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 2030 650 0 0 {name=l173 lab=Q_B}
+C {lab_pin.sym} 2070 650 0 0 {name=l174 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MHOLDBP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=l167 lab=VDD}
-C {lab_pin.sym} 1620 830 0 0 {name=l168 lab=Q_B}
-C {lab_pin.sym} 1580 800 0 0 {name=l169 lab=CLEAR_B}
-C {lab_pin.sym} 1620 800 0 0 {name=l170 lab=VDD}
+C {lab_pin.sym} 1620 770 0 0 {name=l175 lab=VDD}
+C {lab_pin.sym} 1620 830 0 0 {name=l176 lab=Q_B}
+C {lab_pin.sym} 1580 800 0 0 {name=l177 lab=CLEAR_B}
+C {lab_pin.sym} 1620 800 0 0 {name=l178 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 800 0 0 {name=MHOLDBP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 770 0 0 {name=l171 lab=VDD}
-C {lab_pin.sym} 1770 830 0 0 {name=l172 lab=Q_B}
-C {lab_pin.sym} 1730 800 0 0 {name=l173 lab=Q}
-C {lab_pin.sym} 1770 800 0 0 {name=l174 lab=VDD}
+C {lab_pin.sym} 1770 770 0 0 {name=l179 lab=VDD}
+C {lab_pin.sym} 1770 830 0 0 {name=l180 lab=Q_B}
+C {lab_pin.sym} 1730 800 0 0 {name=l181 lab=Q}
+C {lab_pin.sym} 1770 800 0 0 {name=l182 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 800 0 0 {name=MHOLDBN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 770 0 0 {name=l175 lab=Q_B}
-C {lab_pin.sym} 1920 830 0 0 {name=l176 lab=STACK_Q_B}
-C {lab_pin.sym} 1880 800 0 0 {name=l177 lab=CLEAR_B}
-C {lab_pin.sym} 1920 800 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 1920 770 0 0 {name=l183 lab=Q_B}
+C {lab_pin.sym} 1920 830 0 0 {name=l184 lab=STACK_Q_B}
+C {lab_pin.sym} 1880 800 0 0 {name=l185 lab=CLEAR_B}
+C {lab_pin.sym} 1920 800 0 0 {name=l186 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 800 0 0 {name=MHOLDBN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 770 0 0 {name=l179 lab=STACK_Q_B}
-C {lab_pin.sym} 2070 830 0 0 {name=l180 lab=VSS}
-C {lab_pin.sym} 2030 800 0 0 {name=l181 lab=Q}
-C {lab_pin.sym} 2070 800 0 0 {name=l182 lab=VSS}
-T {decision done: RUN falls when Q and SET, or Q_B and CLEAR, are both
-high (AOI22, minimum size). SET and CLEAR load it equally whatever Q is.} 1600 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2070 770 0 0 {name=l187 lab=STACK_Q_B}
+C {lab_pin.sym} 2070 830 0 0 {name=l188 lab=VSS}
+C {lab_pin.sym} 2030 800 0 0 {name=l189 lab=Q}
+C {lab_pin.sym} 2070 800 0 0 {name=l190 lab=VSS}
+T {decision done: RUN falls once Q agrees with a single raised side, Q with
+SET and CLEAR_B or Q_B with CLEAR and SET_B. While both latch nodes sag
+together both SET_B and CLEAR_B are low, so the tail is never stopped
+before the latch has regenerated. Minimum size, equal loads on both sides.} 1600 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 950 0 0 {name=MDONEP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 920 0 0 {name=l183 lab=VDD}
-C {lab_pin.sym} 1620 980 0 0 {name=l184 lab=DONE_X}
-C {lab_pin.sym} 1580 950 0 0 {name=l185 lab=Q}
-C {lab_pin.sym} 1620 950 0 0 {name=l186 lab=VDD}
+C {lab_pin.sym} 1620 920 0 0 {name=l191 lab=VDD}
+C {lab_pin.sym} 1620 980 0 0 {name=l192 lab=DONE_X}
+C {lab_pin.sym} 1580 950 0 0 {name=l193 lab=Q}
+C {lab_pin.sym} 1620 950 0 0 {name=l194 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 950 0 0 {name=MDONEP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 920 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 1770 980 0 0 {name=l188 lab=DONE_X}
-C {lab_pin.sym} 1730 950 0 0 {name=l189 lab=SET}
-C {lab_pin.sym} 1770 950 0 0 {name=l190 lab=VDD}
+C {lab_pin.sym} 1770 920 0 0 {name=l195 lab=VDD}
+C {lab_pin.sym} 1770 980 0 0 {name=l196 lab=DONE_X}
+C {lab_pin.sym} 1730 950 0 0 {name=l197 lab=SET}
+C {lab_pin.sym} 1770 950 0 0 {name=l198 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 950 0 0 {name=MDONEP3 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 920 0 0 {name=l191 lab=DONE_X}
-C {lab_pin.sym} 1920 980 0 0 {name=l192 lab=RUN}
-C {lab_pin.sym} 1880 950 0 0 {name=l193 lab=Q_B}
-C {lab_pin.sym} 1920 950 0 0 {name=l194 lab=VDD}
+C {lab_pin.sym} 1920 920 0 0 {name=l199 lab=VDD}
+C {lab_pin.sym} 1920 980 0 0 {name=l200 lab=DONE_X}
+C {lab_pin.sym} 1880 950 0 0 {name=l201 lab=CLEAR_B}
+C {lab_pin.sym} 1920 950 0 0 {name=l202 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 950 0 0 {name=MDONEP4 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 920 0 0 {name=l195 lab=DONE_X}
-C {lab_pin.sym} 2070 980 0 0 {name=l196 lab=RUN}
-C {lab_pin.sym} 2030 950 0 0 {name=l197 lab=CLEAR}
-C {lab_pin.sym} 2070 950 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 2070 920 0 0 {name=l203 lab=DONE_X}
+C {lab_pin.sym} 2070 980 0 0 {name=l204 lab=RUN}
+C {lab_pin.sym} 2030 950 0 0 {name=l205 lab=Q_B}
+C {lab_pin.sym} 2070 950 0 0 {name=l206 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 950 0 0 {name=MDONEP5 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 920 0 0 {name=l207 lab=DONE_X}
+C {lab_pin.sym} 2220 980 0 0 {name=l208 lab=RUN}
+C {lab_pin.sym} 2180 950 0 0 {name=l209 lab=CLEAR}
+C {lab_pin.sym} 2220 950 0 0 {name=l210 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 950 0 0 {name=MDONEP6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 920 0 0 {name=l211 lab=DONE_X}
+C {lab_pin.sym} 2370 980 0 0 {name=l212 lab=RUN}
+C {lab_pin.sym} 2330 950 0 0 {name=l213 lab=SET_B}
+C {lab_pin.sym} 2370 950 0 0 {name=l214 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MDONEN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l199 lab=RUN}
-C {lab_pin.sym} 1620 1130 0 0 {name=l200 lab=DONE_S}
-C {lab_pin.sym} 1580 1100 0 0 {name=l201 lab=Q}
-C {lab_pin.sym} 1620 1100 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 1620 1070 0 0 {name=l215 lab=RUN}
+C {lab_pin.sym} 1620 1130 0 0 {name=l216 lab=DONE_S1}
+C {lab_pin.sym} 1580 1100 0 0 {name=l217 lab=Q}
+C {lab_pin.sym} 1620 1100 0 0 {name=l218 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 1100 0 0 {name=MDONEN2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 1070 0 0 {name=l203 lab=DONE_S}
-C {lab_pin.sym} 1770 1130 0 0 {name=l204 lab=VSS}
-C {lab_pin.sym} 1730 1100 0 0 {name=l205 lab=SET}
-C {lab_pin.sym} 1770 1100 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1770 1070 0 0 {name=l219 lab=DONE_S1}
+C {lab_pin.sym} 1770 1130 0 0 {name=l220 lab=DONE_S2}
+C {lab_pin.sym} 1730 1100 0 0 {name=l221 lab=SET}
+C {lab_pin.sym} 1770 1100 0 0 {name=l222 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=MDONEN3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 1070 0 0 {name=l207 lab=RUN}
-C {lab_pin.sym} 1920 1130 0 0 {name=l208 lab=DONE_C}
-C {lab_pin.sym} 1880 1100 0 0 {name=l209 lab=Q_B}
-C {lab_pin.sym} 1920 1100 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 1920 1070 0 0 {name=l223 lab=DONE_S2}
+C {lab_pin.sym} 1920 1130 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 1880 1100 0 0 {name=l225 lab=CLEAR_B}
+C {lab_pin.sym} 1920 1100 0 0 {name=l226 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 1100 0 0 {name=MDONEN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 1070 0 0 {name=l211 lab=DONE_C}
-C {lab_pin.sym} 2070 1130 0 0 {name=l212 lab=VSS}
-C {lab_pin.sym} 2030 1100 0 0 {name=l213 lab=CLEAR}
-C {lab_pin.sym} 2070 1100 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 2070 1070 0 0 {name=l227 lab=RUN}
+C {lab_pin.sym} 2070 1130 0 0 {name=l228 lab=DONE_C1}
+C {lab_pin.sym} 2030 1100 0 0 {name=l229 lab=Q_B}
+C {lab_pin.sym} 2070 1100 0 0 {name=l230 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1100 0 0 {name=MDONEN5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1070 0 0 {name=l231 lab=DONE_C1}
+C {lab_pin.sym} 2220 1130 0 0 {name=l232 lab=DONE_C2}
+C {lab_pin.sym} 2180 1100 0 0 {name=l233 lab=CLEAR}
+C {lab_pin.sym} 2220 1100 0 0 {name=l234 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 1100 0 0 {name=MDONEN6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 1070 0 0 {name=l235 lab=DONE_C2}
+C {lab_pin.sym} 2370 1130 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 2330 1100 0 0 {name=l237 lab=SET_B}
+C {lab_pin.sym} 2370 1100 0 0 {name=l238 lab=VSS}
 T {estimated wire loads, replaced by extraction (equal on both sides)} 1000 520 0 0 0.2 0.2 {}
 C {capa.sym} 1000 600 0 0 {name=CWINP value=1f m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l215 lab=INP}
-C {lab_pin.sym} 1000 630 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 1000 570 0 0 {name=l239 lab=INP}
+C {lab_pin.sym} 1000 630 0 0 {name=l240 lab=VSS}
 C {capa.sym} 1100 600 0 0 {name=CWINN value=1f m=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l217 lab=INN}
-C {lab_pin.sym} 1100 630 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 1100 570 0 0 {name=l241 lab=INN}
+C {lab_pin.sym} 1100 630 0 0 {name=l242 lab=VSS}
 C {capa.sym} 1200 600 0 0 {name=CWTAIL value=1.5f m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l219 lab=TAIL}
-C {lab_pin.sym} 1200 630 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 1200 570 0 0 {name=l243 lab=TAIL}
+C {lab_pin.sym} 1200 630 0 0 {name=l244 lab=VSS}
 C {capa.sym} 1300 600 0 0 {name=CWPAIRP value=1f m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l221 lab=PAIR_P}
-C {lab_pin.sym} 1300 630 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 1300 570 0 0 {name=l245 lab=PAIR_P}
+C {lab_pin.sym} 1300 630 0 0 {name=l246 lab=VSS}
 C {capa.sym} 1400 600 0 0 {name=CWPAIRN value=1f m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l223 lab=PAIR_N}
-C {lab_pin.sym} 1400 630 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 1400 570 0 0 {name=l247 lab=PAIR_N}
+C {lab_pin.sym} 1400 630 0 0 {name=l248 lab=VSS}
 C {capa.sym} 1000 720 0 0 {name=CWDRAINP value=0.5f m=1}
-C {lab_pin.sym} 1000 690 0 0 {name=l225 lab=DRAIN_P}
-C {lab_pin.sym} 1000 750 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 1000 690 0 0 {name=l249 lab=DRAIN_P}
+C {lab_pin.sym} 1000 750 0 0 {name=l250 lab=VSS}
 C {capa.sym} 1100 720 0 0 {name=CWDRAINN value=0.5f m=1}
-C {lab_pin.sym} 1100 690 0 0 {name=l227 lab=DRAIN_N}
-C {lab_pin.sym} 1100 750 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 1100 690 0 0 {name=l251 lab=DRAIN_N}
+C {lab_pin.sym} 1100 750 0 0 {name=l252 lab=VSS}
 C {capa.sym} 1200 720 0 0 {name=CWLATCHP value=0.5f m=1}
-C {lab_pin.sym} 1200 690 0 0 {name=l229 lab=LATCH_P}
-C {lab_pin.sym} 1200 750 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 1200 690 0 0 {name=l253 lab=LATCH_P}
+C {lab_pin.sym} 1200 750 0 0 {name=l254 lab=VSS}
 C {capa.sym} 1300 720 0 0 {name=CWLATCHN value=0.5f m=1}
-C {lab_pin.sym} 1300 690 0 0 {name=l231 lab=LATCH_N}
-C {lab_pin.sym} 1300 750 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 1300 690 0 0 {name=l255 lab=LATCH_N}
+C {lab_pin.sym} 1300 750 0 0 {name=l256 lab=VSS}
 C {capa.sym} 1400 720 0 0 {name=CWQ value=0.5f m=1}
-C {lab_pin.sym} 1400 690 0 0 {name=l233 lab=Q}
-C {lab_pin.sym} 1400 750 0 0 {name=l234 lab=VSS}
+C {lab_pin.sym} 1400 690 0 0 {name=l257 lab=Q}
+C {lab_pin.sym} 1400 750 0 0 {name=l258 lab=VSS}
