@@ -77,7 +77,7 @@ sim: tools netlists rtl layout
 	tclsh benches/frames.tcl --table build/signoff/begzone.sim.cell/spec/cell/tt_vdd_1.8/run.log
 
 # Run the measurement and known-answer tests
-test: tools
+test: tools netlists
 	tclsh tests/all.tcl
 
 # Run a dark frame at ff_hot and 15 fps; its row fails under 0.5 V at the read

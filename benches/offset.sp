@@ -15,7 +15,7 @@ Built-in threshold, hysteresis and decision time of the comparators
 * bench frames
 * Each frame idles as long as a 30 fps frame, so that every decision starts
 * from the state that the comparator reaches in the sensor.
-.param frame_time=33.3333333m start_time=1u write_frames=6
+.param frame_time=33.3333333m start_time=1u write_frames=12
 
 * conditions as nodes, for the control section
 vdirection DIRECTION_LEVEL 0 {direction}
@@ -113,7 +113,7 @@ xpixel VDD VSS PD VBP VBN VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX
 xreceive_max Q_MAX VSS VSS DRIVE DRIVE FLAG_MAX sky130_fd_sc_hd__buf_1
 xreceive_min Q_MIN VSS VSS DRIVE DRIVE FLAG_MIN sky130_fd_sc_hd__buf_1
 
-.tran 10n {start_time+45*frame_time} 0 1m
+.tran 10n {start_time+52*frame_time} 0 1m
 .save v(DIRECTION_LEVEL) v(BOUND_LEVEL) v(FRAME_PERIOD) v(FIRST_FRAME) v(WRITE_FRAMES) v(DRIVE)
 + v(xpixel.vp) v(xpixel.vmax) v(xpixel.vmin) v(COMPARE) v(Q_MAX) v(Q_MIN) v(FLAG_MAX) v(FLAG_MIN)
 
@@ -142,6 +142,19 @@ else
 end
 let q_last = q_last gt supply / 2
 
+* difference left by the writing frames
+* Test levels are set from it, so that each frame's difference at the
+* compare edge lands near its target whatever the bounds were written to.
+let edge = supply / 20
+meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
+if up > 0
+  meas tran bound_now find v(xpixel.vmax) when v(COMPARE)=$&edge rise=LAST
+  let residual = input_now - bound_now
+else
+  meas tran bound_now find v(xpixel.vmin) when v(COMPARE)=$&edge rise=LAST
+  let residual = bound_now - input_now
+end
+
 * search each threshold from its own prior state of Q
 * Stage 1 bisects the set threshold, each test frame following a frame
 * that left Q at 0; stage 2 bisects the release threshold after a Q of 1;
@@ -152,8 +165,8 @@ let tests = 0
 let steps = 7
 let low = 0.025
 let high = 0.08
-let set_offset = 0
-let release_offset = 0
+let set_target = 0
+let release_target = 0
 let low_seen = 0
 let high_seen = 0
 let low_mv = 0
@@ -164,7 +177,6 @@ let set_ns = 0
 let release_ns = 0
 let bound_v = 0
 let failed = 0
-let edge = supply / 20
 let half = supply / 2
 let rising = 0.9 * supply
 let falling = 0.1 * supply
@@ -181,20 +193,20 @@ while stage < 5
     let test = 1
     let difference = (low + high) / 2
     if stage = 3
-      let difference = set_offset + 0.005
+      let difference = set_target + 0.005
     end
     if stage = 4
-      let difference = release_offset - 0.005
+      let difference = release_target - 0.005
     end
   else
-    let difference = 0
+    let difference = -0.03
     if prior > 0
       let difference = 0.12
     end
   end
 
   * set the photodiode level of the next frame, then run the frame
-  let pd_level = level + up * difference
+  let pd_level = level + up * (difference - residual)
   alter vreset_level dc = $&pd_level
   let frame = frame + 1
   let stop_time = start_time + (frame + 0.5) * frame_time
@@ -236,11 +248,11 @@ while stage < 5
         end
         if stage = 1
           let set_mv = (low_mv + high_mv) / 2
-          let set_offset = (low + high) / 2
+          let set_target = (low + high) / 2
           let bound_v = bound_now
         else
           let release_mv = (low_mv + high_mv) / 2
-          let release_offset = (low + high) / 2
+          let release_target = (low + high) / 2
         end
         let stage = stage + 1
         let tests = 0
@@ -274,7 +286,7 @@ while stage < 5
     end
   end
   let q_last = q_now
-  if frame > 44
+  if frame > 50
     echo "offset: the search ran out of frames"
     let failed = 1
     let stage = 5
