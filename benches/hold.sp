@@ -48,6 +48,18 @@ xdrive7 hold_in 0 0 vdrv vdrv hold sky130_fd_sc_hd__buf_2
 xreceive1 q_max 0 0 vdrv vdrv q_max_out sky130_fd_sc_hd__buf_1
 xreceive2 q_min 0 0 vdrv vdrv q_min_out sky130_fd_sc_hd__buf_1
 
+* replicas of the inner switch's two BOUND junctions, biased like each bound
+* The drawn memory is simulated from its extraction, whose devices carry no
+* schematic names, so the junction currents are read from copies of the
+* schematic's inner switch (same W, L, area and perimeter) whose drain
+* follows the bound and whose source sits at VMID, as MID does in a hold.
+bcopy_max copy_max 0 v=v(xpix.vmax)
+bcopy_min copy_min 0 v=v(xpix.vmin)
+xnplus_max copy_max 0 vmid 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xpplus_max copy_max vdd vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1995 pd=1.79 as=0.1218 ps=1.42
+xnplus_min copy_min 0 vmid 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42
+xpplus_min copy_min vdd vmid vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.42 nf=1 ad=0.1995 pd=1.79 as=0.1218 ps=1.42
+
 * small-signal probes for the bound capacitance, open in the transient
 iprobe_max 0 xpix.vmax dc 0 ac 1
 iprobe_min 0 xpix.vmin dc 0 ac 1
@@ -56,8 +68,8 @@ iprobe_min 0 xpix.vmin dc 0 ac 1
 
 .control
 save v(xpix.vmax) v(xpix.vmin) v(sample) v(vdd)
-+ @m.xpix.xmax.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmax.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
-+ @m.xpix.xmin.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpix.xmin.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd]
++ @m.xnplus_max.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpplus_max.msky130_fd_pr__pfet_01v8_lvt[ibd]
++ @m.xnplus_min.msky130_fd_pr__nfet_g5v0d10v5[ibd] @m.xpplus_min.msky130_fd_pr__pfet_01v8_lvt[ibd]
 run
 let start = 0.9e-3
 let finish = start + 1.1
@@ -80,8 +92,8 @@ setplot tran1
 foreach memory max min
   meas tran level_start find v(xpix.v{$memory}) at=$&start
   meas tran level_end find v(xpix.v{$memory}) at=$&finish
-  meas tran nplus avg @m.xpix.x{$memory}.xmin.msky130_fd_pr__nfet_g5v0d10v5[ibd] from=10m to=$&finish
-  meas tran pplus avg @m.xpix.x{$memory}.xmip.msky130_fd_pr__pfet_01v8_lvt[ibd] from=10m to=$&finish
+  meas tran nplus avg @m.xnplus_{$memory}.msky130_fd_pr__nfet_g5v0d10v5[ibd] from=10m to=$&finish
+  meas tran pplus avg @m.xpplus_{$memory}.msky130_fd_pr__pfet_01v8_lvt[ibd] from=10m to=$&finish
   let change = level_end - level_start
   let cap = ac1.cap_{$memory}
   let drift_mv = 1000 * abs(change)

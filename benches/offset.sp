@@ -226,7 +226,6 @@ while stage < 5
     meas tran bound_now find v(xpixel.vmin) when v(COMPARE)=$&edge rise=LAST
     let measured = bound_now - input_now
   end
-  meas tran clock_edge when v(COMPARE)=$&half rise=LAST
   if test > 0
     let measured_mv = 1000 * measured
     echo "frame $&frame stage $&stage difference_mv $&measured_mv q $&q_now"
@@ -266,21 +265,20 @@ while stage < 5
         echo "offset: no decision 5 mV past the threshold in stage $&stage"
         let failed = 1
       end
-      let search_from = clock_edge - 2e-6
       if stage = 3
         if up > 0
-          meas tran flag_edge when v(Q_MAX)=$&rising rise=1 td=$&search_from
+          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&rising rise=LAST
         else
-          meas tran flag_edge when v(Q_MIN)=$&rising rise=1 td=$&search_from
+          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&rising rise=LAST
         end
-        let set_ns = 1e9 * (flag_edge - clock_edge)
+        let set_ns = 1e9 * set_delay
       else
         if up > 0
-          meas tran flag_edge when v(Q_MAX)=$&falling fall=1 td=$&search_from
+          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&falling fall=LAST
         else
-          meas tran flag_edge when v(Q_MIN)=$&falling fall=1 td=$&search_from
+          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&falling fall=LAST
         end
-        let release_ns = 1e9 * (flag_edge - clock_edge)
+        let release_ns = 1e9 * release_delay
       end
       let stage = stage + 1
     end

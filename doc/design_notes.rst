@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and
-its fix. Figures are from ngspice runs of the schematic benches, or of single
-kit devices where a note says so. None is from a layout or a model.
+Each note is a failure met while the pixel was built, with its cause and its
+fix. Figures are from ngspice runs of the benches on the schematic, or on
+the extracted frontend and memory where a note says so, or of single kit
+devices. None is from a model.
 
 Circuits
 --------
@@ -151,3 +152,131 @@ Offset bench time step
    from 29 to 63 mV.
    Fix: a 5 ns maximum step, which agrees with 2 ns within 0.1 mV. A run takes
    about 80 s of one core.
+
+Second cut of the comparator
+----------------------------
+
+These notes come from the offset bench and from scratch decks of the
+comparator alone, at tt, ss_cold and ff_hot, on the schematic.
+
+Losing latch node dipped at reset
+   Cause: when the clock falls, whichever latch node or drain is pulled up
+   first turns on the other side's latch nfet onto a drain that the tail has
+   discharged, and the losing latch node dips through its inverter's trip
+   point for a fraction of a ns. With the output latch open at that moment,
+   Q flipped in about one frame in three.
+   Fix: CLK itself closes the output latch's NAND gates, and the six reset
+   pfets and the tail follow CLK_D, an inverter at L = 1 um loaded by a
+   20 fF MIM unit, about 1.5 ns later. A delay of 50 ps worked in a run with
+   0.1 ns steps but not in the benches, whose steps over a clock edge are
+   longer.
+
+Tail dragging everything to VSS
+   Cause: with no pull-down, the 150 nA tail kept running after the
+   decision and took TAIL, both pair drains and the winning latch node to
+   VSS within 0.6 us. The pair then sat in strong inversion, and its
+   channel charge pulled the floating VMAX down by 55 mV until the next
+   reset, most of which came back only as TAIL recovered over milliseconds.
+   In the offset bench a few decisions also flipped in this state.
+   Fix: a run switch in series with the tail opens once Q holds the
+   decision. VMAX now moves about 10 mV during a decision.
+
+Tail stopped before the latch had regenerated
+   Cause: the first run switch opened on Q and SET (or Q_B and CLEAR). While
+   both latch nodes sag together both SET and CLEAR rise, so a comparator
+   whose Q was already 1 stopped its own tail half way through a decision
+   near threshold, and the release threshold came out 5 mV from the set
+   threshold.
+   Fix: RUN falls only when Q agrees with one raised side and the other
+   side's gate output is still high (Q, SET and CLEAR_B, or Q_B, CLEAR and
+   SET_B).
+
+Thresholds of the two comparators 13 mV apart
+   Cause: in the 33 ms idle the four INN fingers leak PAIR_N about 0.1 V
+   below PAIR_P through the cascodes, so every decision starts with the
+   INN side ahead. The max comparator read 52.8 mV and the min comparator
+   39.5 mV at tt.
+   Fix: PAIR_P and PAIR_N get reset pfets of their own. The two
+   comparators now read 47.6 and 50.8 mV at tt.
+
+Idle state after a short gap
+   Cause: after a decision TAIL recovers through subthreshold leakage
+   alone, from 0.4 V to 0.65 V in 10 us and to its operating point of
+   0.83 V only after about 10 ms, and the kick of the next decision grows
+   with it. Decisions 10 us apart gave thresholds up to 6 mV from those of
+   a sensor frame.
+   Fix: the offset bench idles a whole 30 fps frame between decisions.
+   ``tests/idle.test`` shows the idle nodes within 5 mV of the operating
+   point one frame after a decision, and far from it 10 us after.
+
+Offset bench
+------------
+
+Steps too long during a decision
+   Cause: between breakpoints ngspice took steps of up to 25 ns in the
+   slow part of a decision, and a threshold then moved by up to 4 mV
+   against a run with a 5 ns maximum step.
+   Fix: a 5 MHz current into a bench capacitor, on only from 8.9 to
+   10.6 us of each frame, holds the steps to about 10 ns. XSPICE events
+   every 4 ns did the same but upset the latch's Newton solution, which
+   flipped in one step.
+
+Control-section names
+   Cause: ``let q = a > b`` writes ``a`` to a file named ``b``, since ``>``
+   redirects in ngspice's control language, and a ``let`` vector named
+   like a circuit node (``level``, ``frame_time``) took the node's whole
+   waveform.
+   Fix: comparisons use ``gt``, and the condition nodes have names of
+   their own (``BOUND_LEVEL``, ``FRAME_PERIOD``).
+
+Bounds left far from V_P
+   Cause: at ss_cold six writing frames left VMAX 47 mV below V_P, above
+   the threshold, so a frame at the writing level already flagged and the
+   search found no bracket.
+   Fix: twelve writing frames, and every test level is set from the
+   difference that the writing frames leave.
+
+Memory
+------
+
+Update injection read at the wrong moment
+   Cause: the alpha bench read C1 after SAMPLE fell. C1 then also carries
+   the outer switch's channel charge, which the outer switch takes back
+   when it closes for the update, and VMAX was still recovering from the
+   comparator's kick. Runs with ideal switches put 0.25 mV of the 1.82 mV
+   at ff_hot on the inner switch, 0.9 mV on the outer switch and 0.6 mV on
+   the kick.
+   Fix: the bench reads C1 while SAMPLE is still high, so injection over
+   alpha is the bound's steady error against V_P.
+
+Hold bench on the extracted memory
+   Cause: the hold bench read the inner switch's junction currents by
+   device name, and the extracted memory renames its devices.
+   Fix: the bench reads them from replicas of the schematic's inner
+   switch (same W, L, area and perimeter) whose drain follows the bound.
+
+Layout
+------
+
+Leaves drawn in batch Magic
+   Cause: in ``magic -dnull`` the box stayed in the previous cell after
+   ``load``, so no device was placed, and Magic exits 0 when a script
+   stops.
+   Fix: the scripts set the box with ``box values`` after each ``load``,
+   and make deletes the GDS first and fails when none is written.
+
+Memory wiring on the bound
+   Cause: the first drawn memory coupled TOP to BOUND by 1.7 fF through
+   the buses, which stepped the bound by 2.5 mV whenever C1 sampled and
+   tripled the hold drift, and its side lines put 0.2 fF from UPDATE_B and
+   SAMPLE_B onto TOP and MID.
+   Fix: metal4 strips tied to the bottom plates between each bus and the
+   other capacitor, and the control lines moved 1.5 um away. Coupling is
+   now under 0.03 fF.
+
+MIM spacing
+   Cause: DRC (capm.2b, capm.11) found TOP's metal3 via within 1.2 um of
+   the capacitor bottom plates, and two generated contact strips too close
+   at a tap ring's corner (mcon.2).
+   Fix: the via was moved 1.5 um below the row, and the enable switch's
+   ring keeps only its top strip.

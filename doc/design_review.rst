@@ -149,3 +149,91 @@ Second review
        frame after the step, and 0 when the step frame is missed.
      - ``tests/frames.test`` (a flag that returns after clearing counts to its
        last frame).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and run at the comparator level and in
+the whole-cell bench (cases F1 to F4). The revised plan was then read again
+(cases G1 to G4). The runs named below are on the schematic comparator with
+the extracted frontend and memory, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At 1.62 V the comparator made no decision inside its 0.5 us window:
+       its tail was mirrored from a long pfet with its gate at VSS (60 nA at
+       ss_cold) and had to discharge an 80 fF MIM first.
+     - Serious
+     - The tail mirrors the bench bias VBN (150 nA at every corner), is
+       switched by the clock and carries no capacitor. COMPARE is high for
+       1 us, from 8.0 to 9.0 us.
+     - The offset bench prints ``decision_ns`` (5 mV past either threshold,
+       from idle) and the project row ``decision_time`` holds it under
+       500 ns at every corner. The cell rows run at 1.62 V and 1.98 V at
+       every corner.
+   * - F2
+     - The offset bench clocked the comparator at 1 MHz and only ramped Q
+       from 0 to 1, so a comparator that never released passed.
+     - Serious
+     - The bench writes both bounds once, then makes one decision a
+       30 fps frame and searches the set and release thresholds within one
+       transient, each from its own prior Q.
+     - ``threshold_mv`` is the threshold further from 50 mV, and the project
+       row ``threshold_hysteresis`` holds the difference under 2 mV.
+       ``tests/idle.test`` shows that the idle state one frame after a
+       decision equals the operating point.
+   * - F3
+     - The 78 offset runs of 80 s were most of CI's time.
+     - Moderate
+     - The search within one transient takes about 60 s a run with
+       30 fps frames, most of it in the bounded time steps around each
+       decision.
+     - CI's wall time in the README.
+   * - F4
+     - The bound moved 1.82 mV at an update at ff_hot, against a 1 mV
+       target.
+     - Moderate
+     - Most of that figure was the bench. It read C1 after SAMPLE fell, when
+       C1 still carries the outer switch's channel charge, which the outer
+       switch takes back when it closes for the update. The alpha bench now
+       reads C1 while SAMPLE is high, so injection over alpha is the bound's
+       steady error against V_P.
+     - The project row ``alpha_injection`` at every corner on the extracted
+       memory.
+   * - G1
+     - The SR latch loaded the two latch nodes by about 0.5 fF differently
+       with Q, which gives about 6 mV of hysteresis.
+     - Serious
+     - Each latch node drives an identical inverter, and only the inverters
+       feed the output latch.
+     - ``threshold_hysteresis`` at every corner.
+   * - G2
+     - A fast pull-down of the losing side would kick V_P under the other
+       comparator.
+     - Serious
+     - No fast pull-down. The tail is stopped instead once Q holds the
+       decision, so the pair stays in weak inversion and the bounds are not
+       dragged down after the decision.
+     - The offset bench decides both comparators in one window on the
+       shared V_P.
+   * - G3
+     - The pixel's configuration first judged a row that its wiring cannot
+       move.
+     - Serious
+     - The pixel's locked row is ``threshold_mean`` on the extracted pixel.
+     - Not built yet. The pixel layout stands on ``signoff/pending``.
+   * - G4
+     - A search that restarts the transient for each point would cost
+       about 200 s a run.
+     - Moderate
+     - The search stays within one transient and sets each frame's level
+       with ``alter``.
+     - CI's wall time in the README.
