@@ -86,11 +86,11 @@ apulses [d_pd_reset d_buffer_on d_sample d_compare d_update d_hold]
 + [pd_reset_in buffer_on_in sample_in compare_in update_in hold_in] to_analog
 
 * Bound the time step around each decision. A 5 MHz current into a bench
-* capacitor, on only from 8.9 to 10.6 us, keeps steps under about 10 ns
-* through its truncation error. Without it steps of 25 ns in the slow part
-* of a decision moved thresholds by up to 4 mV. XSPICE events every few ns
-* did the same job but upset the latch's Newton solution.
-awindow [d_at_8u9 ~d_at_10u6] d_window both
+* capacitor, on only from 8.9 to 10.6 us of the search frames, keeps steps
+* under about 10 ns through its truncation error. Without it steps of 25 ns
+* in the slow part of a decision moved thresholds by up to 4 mV. XSPICE
+* events every few ns did the same job but upset the latch's Newton solution.
+awindow [d_at_8u9 ~d_at_10u6 ~d_write] d_window both
 awindow_out [d_window] [pace_window] to_window
 bpace 0 PACE i=v(pace_window)*10u*sin(2*pi*5e6*time)
 cpace PACE 0 1p
