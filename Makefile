@@ -98,7 +98,7 @@ offset-200: tools netlists layout
 CROSSED := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high
 crossed: tools netlists layout
 	@mkdir -p runs build/signoff
-	{ echo "crossed corners: settle, alpha and offset benches, schematic comparator, extracted frontend and memory"; \
+	{ echo "Written by make crossed: settle, alpha and offset benches at the crossed corners, schematic comparator, extracted frontend and memory"; \
 	  for corner in $(CROSSED); do \
 	    signoff sim -j $(JOBS) benches/crossed.toml settle alpha offset --corner $$corner --samples 0 \
 	      --out build/signoff/crossed-$$corner 2>&1 | grep -E '^(row|settle|alpha|offset) ' || echo "crossed: signoff sim failed at $$corner"; \

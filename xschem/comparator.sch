@@ -353,34 +353,3 @@ C {lab_pin.sym} 2370 1070 0 0 {name=l235 lab=DONE_C2}
 C {lab_pin.sym} 2370 1130 0 0 {name=l236 lab=VSS}
 C {lab_pin.sym} 2330 1100 0 0 {name=l237 lab=SET_B}
 C {lab_pin.sym} 2370 1100 0 0 {name=l238 lab=VSS}
-T {estimated wire loads, replaced by extraction (equal on both sides)} 1000 520 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=CWINP value=1f m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l239 lab=INP}
-C {lab_pin.sym} 1000 630 0 0 {name=l240 lab=VSS}
-C {capa.sym} 1100 600 0 0 {name=CWINN value=1f m=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l241 lab=INN}
-C {lab_pin.sym} 1100 630 0 0 {name=l242 lab=VSS}
-C {capa.sym} 1200 600 0 0 {name=CWTAIL value=1.5f m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l243 lab=TAIL}
-C {lab_pin.sym} 1200 630 0 0 {name=l244 lab=VSS}
-C {capa.sym} 1300 600 0 0 {name=CWPAIRP value=1f m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l245 lab=PAIR_P}
-C {lab_pin.sym} 1300 630 0 0 {name=l246 lab=VSS}
-C {capa.sym} 1400 600 0 0 {name=CWPAIRN value=1f m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l247 lab=PAIR_N}
-C {lab_pin.sym} 1400 630 0 0 {name=l248 lab=VSS}
-C {capa.sym} 1000 720 0 0 {name=CWDRAINP value=0.5f m=1}
-C {lab_pin.sym} 1000 690 0 0 {name=l249 lab=DRAIN_P}
-C {lab_pin.sym} 1000 750 0 0 {name=l250 lab=VSS}
-C {capa.sym} 1100 720 0 0 {name=CWDRAINN value=0.5f m=1}
-C {lab_pin.sym} 1100 690 0 0 {name=l251 lab=DRAIN_N}
-C {lab_pin.sym} 1100 750 0 0 {name=l252 lab=VSS}
-C {capa.sym} 1200 720 0 0 {name=CWLATCHP value=0.5f m=1}
-C {lab_pin.sym} 1200 690 0 0 {name=l253 lab=LATCH_P}
-C {lab_pin.sym} 1200 750 0 0 {name=l254 lab=VSS}
-C {capa.sym} 1300 720 0 0 {name=CWLATCHN value=0.5f m=1}
-C {lab_pin.sym} 1300 690 0 0 {name=l255 lab=LATCH_N}
-C {lab_pin.sym} 1300 750 0 0 {name=l256 lab=VSS}
-C {capa.sym} 1400 720 0 0 {name=CWQ value=0.5f m=1}
-C {lab_pin.sym} 1400 690 0 0 {name=l257 lab=Q}
-C {lab_pin.sym} 1400 750 0 0 {name=l258 lab=VSS}

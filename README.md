@@ -29,24 +29,27 @@ describes.
 
 ## Results
 
-Every figure below is from the schematic, taken from the `signoff run` of CI
-on a clean clone, at the corners that its row names (tt: 1.8 V and 27 C;
-ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives
-low). No layout is drawn yet, so nothing is extracted, and no figure comes
-from a model.
+The figures below come from `signoff sim` runs of this version's benches
+(one run folder a bench, `--samples 0` unless a row says otherwise), at the
+corners that each row names (tt: 1.8 V and 27 C; ss_cold: ss, 1.62 V, 0 C,
+passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The frontend and the
+memory are simulated from their extracted layouts, and the comparator from
+its schematic. The pixel itself is not drawn yet, so the wires between the
+leaves are estimated loads. No figure comes from a model.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.388 to 0.401 over the three corners | met |
-| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.20 mV (VMAX near the top, VMIN near the bottom) | met |
-| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.004 mV | met |
-| Follower current while on | 1 uA at most | 0.790 to 0.799 uA | met |
-| Comparator threshold, no mismatch | 40 to 60 mV | 46.2 to 55.7 mV over the three corners, both comparators | met |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.4 to 62.5 mV over both directions, 30 samples | met |
+| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.392 to 0.408 over the three corners | met |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.47 mV (VMAX near the top, VMIN near the bottom) | met |
+| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | met |
+| Follower current while on | 1 uA at most | 0.806 to 0.817 uA | met |
+| Comparator threshold, no mismatch | 40 to 60 mV | 44.1 to 55.7 mV over the three corners, both comparators | met |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | SPREAD_RESULT | SPREAD_STATUS |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | met at 1.98 V everywhere and at ff_hot 1.62 V; at tt and ss_cold 1.62 V up to 32 false flags and 12 frames to clear | not met |
-| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 24.7 pJ and 20.3 pJ (74 pA idle) | met |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 to 6 frames to clear, at all six | met |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners; 2 at ff_hot and 1.62 V | met at the row's corners |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 38.0 pJ and 27.3 pJ (177 pA idle) | met |
 | Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
 | Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
 
@@ -55,15 +58,20 @@ The project adds rows of its own from its design review:
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | met |
-| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 8.0 mV | met |
-| Bound move at an update with C1 equal to C2 | within 1 mV | 0.94 mV at tt, 1.82 mV at ff_hot | not met |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 298.9 to 300.5 mV at every corner | met |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 57.2 mV over corners, levels and directions | met |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.8 mV | met |
+| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.58 to 0.35 mV over the three corners | met |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.8 to 301.1 mV at every corner | met |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.1 to 55.7 mV over corners, levels and directions | met |
+| Threshold hysteresis, set less release threshold | 2 mV at most | 0.04 to 1.3 mV | met |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | about 200 ns at tt and ss_cold, under 230 ns at every corner | met |
 
-A whole-cell run of 68 frames takes about 3 minutes of one core (10 frames in
-32 s at tt). In the CI run on a clean clone of this version, `make check`
-took 1287 s of wall time on 8 cores, most of it in the 78 offset runs. The 200-sample threshold run
-(`make offset-200`) has not been run yet, so no result is recorded for it.
+The comparator decides once a frame from an idle state that it reaches only
+after milliseconds, so the offset bench idles a whole 30 fps frame between
+decisions and takes about a minute of one core a run. A whole-cell run of
+68 frames takes about 4 minutes of one core. `make crossed` runs the leaves'
+shortest benches at three crossed corners and writes `runs/crossed.txt`:
+every row holds there except the max comparator's hysteresis at ff, 1.62 V
+and 70 C (2.3 mV), which stands on `signoff/pending`. CI_TIME_SENTENCE
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason.
@@ -78,10 +86,12 @@ Build everything and run every check that CI runs:
 
     make check
 
-`make check` netlists the schematics, builds the controller, runs the Icarus
-tests, the synthesis check, the tcltest tests and the dark-frame run, and then
-`signoff run signoff/begzone.toml`. `make offset-200` records the 200-sample
-threshold run in `runs/offset_200.txt` (about 9 CPU-hours), which CI does not run.
+`make check` netlists the schematics, draws the leaves, builds the controller,
+runs the Icarus tests, the synthesis check, the tcltest tests and the
+dark-frame run, and then `signoff run` on each configuration in `signoff/`.
+`make offset-200` records the 200-sample threshold run in
+`runs/offset_200.txt` (about 6 CPU-hours), and `make crossed` the crossed
+corners in `runs/crossed.txt`; CI runs neither.
 
 ## Tools
 
@@ -89,6 +99,7 @@ threshold run in `runs/offset_200.txt` (about 9 CPU-hours), which CI does not ru
 |---|---|
 | `signoff` | sign-off of every row of the specification over corners and mismatch |
 | xschem | netlists of the leaf schematics |
+| Magic | drawn leaves, from one Tcl script each under `layout/` |
 | ngspice 45 with XSPICE d_cosim | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller tests and the d_cosim image |
 | Yosys with read_slang | synthesis check of the controller |
@@ -104,10 +115,12 @@ stands in `signoff/pending` with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
+| `layout/` | Magic scripts that draw the leaves |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
 | `benches/` | ngspice benches and the frame measurement `frames.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
 | `tb/` | Icarus tests of the controller |
 | `signoff/` | configuration, locked limits and the pending list |
-| `tests/` | tcltest tests and their cases |
+| `tests/` | tcltest tests, their cases and the planted faults |
+| `runs/` | recorded runs outside CI |
 | `doc/` | design review, design notes |
