@@ -177,6 +177,7 @@ let set_ns = 0
 let release_ns = 0
 let bound_v = 0
 let failed = 0
+let retries = 0
 let half = supply / 2
 let rising = 0.9 * supply
 let falling = 0.1 * supply
@@ -228,7 +229,8 @@ while stage < 5
   end
   if test > 0
     let measured_mv = 1000 * measured
-    echo "frame $&frame stage $&stage difference_mv $&measured_mv q $&q_now"
+    let target_mv = 1000 * difference
+    echo "frame $&frame stage $&stage target_mv $&target_mv difference_mv $&measured_mv q $&q_now"
     if stage < 3
       let tests = tests + 1
       if q_now > 0
@@ -261,26 +263,55 @@ while stage < 5
         let high_seen = 0
       end
     else
+      * A frame can land a few mV short of its target after a large step in
+      * level, so a test that did not flip Q is repeated from the level it
+      * reached, up to three times, before it counts as no decision.
+      let intended_mv = set_mv + 5
+      if stage = 4
+        let intended_mv = release_mv - 5
+      end
+      let shortfall = (intended_mv - measured_mv) / 1000
+      let decided = 1
       if q_now = prior
-        echo "offset: no decision 5 mV past the threshold in stage $&stage"
-        let failed = 1
-      end
-      if stage = 3
-        if up > 0
-          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&rising rise=LAST
+        let decided = 0
+        if abs(shortfall) > 0.001
+          if retries < 3
+            let retries = retries + 1
+            if stage = 3
+              let set_target = set_target + shortfall
+            else
+              let release_target = release_target + shortfall
+            end
+          else
+            echo "offset: no decision 5 mV past the threshold in stage $&stage after three retries"
+            let failed = 1
+            let stage = stage + 1
+          end
         else
-          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&rising rise=LAST
+          echo "offset: no decision 5 mV past the threshold in stage $&stage"
+          let failed = 1
+          let stage = stage + 1
         end
-        let set_ns = 1e9 * set_delay
-      else
-        if up > 0
-          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&falling fall=LAST
-        else
-          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&falling fall=LAST
-        end
-        let release_ns = 1e9 * release_delay
       end
-      let stage = stage + 1
+      if decided > 0
+        if stage = 3
+          if up > 0
+            meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&rising rise=LAST
+          else
+            meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&rising rise=LAST
+          end
+          let set_ns = 1e9 * set_delay
+        else
+          if up > 0
+            meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&falling fall=LAST
+          else
+            meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&falling fall=LAST
+          end
+          let release_ns = 1e9 * release_delay
+        end
+        let stage = stage + 1
+        let retries = 0
+      end
     end
   end
   let q_last = q_now
