@@ -319,34 +319,3 @@ C {lab_pin.sym} 2070 1070 0 0 {name=l211 lab=DONE_C}
 C {lab_pin.sym} 2070 1130 0 0 {name=l212 lab=VSS}
 C {lab_pin.sym} 2030 1100 0 0 {name=l213 lab=CLEAR}
 C {lab_pin.sym} 2070 1100 0 0 {name=l214 lab=VSS}
-T {estimated wire loads, replaced by extraction (equal on both sides)} 1000 520 0 0 0.2 0.2 {}
-C {capa.sym} 1000 600 0 0 {name=CWINP value=1f m=1}
-C {lab_pin.sym} 1000 570 0 0 {name=l215 lab=INP}
-C {lab_pin.sym} 1000 630 0 0 {name=l216 lab=VSS}
-C {capa.sym} 1100 600 0 0 {name=CWINN value=1f m=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l217 lab=INN}
-C {lab_pin.sym} 1100 630 0 0 {name=l218 lab=VSS}
-C {capa.sym} 1200 600 0 0 {name=CWTAIL value=1.5f m=1}
-C {lab_pin.sym} 1200 570 0 0 {name=l219 lab=TAIL}
-C {lab_pin.sym} 1200 630 0 0 {name=l220 lab=VSS}
-C {capa.sym} 1300 600 0 0 {name=CWPAIRP value=1f m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l221 lab=PAIR_P}
-C {lab_pin.sym} 1300 630 0 0 {name=l222 lab=VSS}
-C {capa.sym} 1400 600 0 0 {name=CWPAIRN value=1f m=1}
-C {lab_pin.sym} 1400 570 0 0 {name=l223 lab=PAIR_N}
-C {lab_pin.sym} 1400 630 0 0 {name=l224 lab=VSS}
-C {capa.sym} 1000 720 0 0 {name=CWDRAINP value=0.5f m=1}
-C {lab_pin.sym} 1000 690 0 0 {name=l225 lab=DRAIN_P}
-C {lab_pin.sym} 1000 750 0 0 {name=l226 lab=VSS}
-C {capa.sym} 1100 720 0 0 {name=CWDRAINN value=0.5f m=1}
-C {lab_pin.sym} 1100 690 0 0 {name=l227 lab=DRAIN_N}
-C {lab_pin.sym} 1100 750 0 0 {name=l228 lab=VSS}
-C {capa.sym} 1200 720 0 0 {name=CWLATCHP value=0.5f m=1}
-C {lab_pin.sym} 1200 690 0 0 {name=l229 lab=LATCH_P}
-C {lab_pin.sym} 1200 750 0 0 {name=l230 lab=VSS}
-C {capa.sym} 1300 720 0 0 {name=CWLATCHN value=0.5f m=1}
-C {lab_pin.sym} 1300 690 0 0 {name=l231 lab=LATCH_N}
-C {lab_pin.sym} 1300 750 0 0 {name=l232 lab=VSS}
-C {capa.sym} 1400 720 0 0 {name=CWQ value=0.5f m=1}
-C {lab_pin.sym} 1400 690 0 0 {name=l233 lab=Q}
-C {lab_pin.sym} 1400 750 0 0 {name=l234 lab=VSS}
