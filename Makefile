@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := frontend sc_memory
+LAYOUTS := frontend sc_memory comparator
 
 .PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 tools
 all: netlists rtl layout
