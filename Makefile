@@ -100,6 +100,7 @@ signoff: tools netlists rtl layout
 	signoff run $(CONFIG)
 	signoff run signoff/frontend.toml
 	signoff run signoff/sc_memory.toml
+	signoff run signoff/comparator.toml
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
