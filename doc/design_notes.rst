@@ -280,3 +280,19 @@ MIM spacing
    at a tap ring's corner (mcon.2).
    Fix: the via was moved 1.5 um below the row, and the enable switch's
    ring keeps only its top strip.
+
+Known weak points
+-----------------
+
+Energy margin
+   The second comparator's gates and resets raised the pixel's idle current
+   at tt from 74 pA to 177 pA, so a frame at 15 fps costs 38.0 pJ against
+   the 40 pJ limit (energy bench, tt, extracted frontend and memory,
+   schematic comparator). Lengthening the tail switches to L = 0.5 um did
+   not change it, so the leakage sits in the comparator's logic and has not
+   been traced yet.
+
+Hysteresis at a crossed corner
+   At ff, 1.62 V and 70 C the max comparator released at 54.5 mV and set at
+   52.2 mV, 2.3 mV apart against the 2 mV row (``make crossed``). It is on
+   ``signoff/pending`` and has not been mended.

@@ -44,7 +44,7 @@ leaves are estimated loads. No figure comes from a model.
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | met |
 | Follower current while on | 1 uA at most | 0.806 to 0.817 uA | met |
 | Comparator threshold, no mismatch | 40 to 60 mV | 44.1 to 55.7 mV over the three corners, both comparators | met |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | SPREAD_RESULT | SPREAD_STATUS |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 35.3 to 56.4 mV (max comparator, sigma 3.5 mV) and 35.3 to 61.1 mV (min comparator, sigma 4.3 mV), schematic comparator | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
 | Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 to 6 frames to clear, at all six | met |
