@@ -92,7 +92,7 @@ proc rail {kind y x1 x2 tap1 tap2} {
 load comparator_parts
 
 # Set the rows and the cell edges
-set left -7.0
+set left -7.7
 set right 12.8
 set pair 4.4
 set cascode 9.8
@@ -111,11 +111,11 @@ rail VSS 8.5 $left $right -6.7 12.6
 rail VDD 13.8 $left $right -6.7 6.7
 rail VSS 18.1 $left $right -6.7 9.2
 rail VDD 22.9 $left $right -3.1 9.0
-rect nwell -6.9 12.3 6.9 15.75
+rect nwell -7.4 12.3 7.4 15.75
 rect nwell -3.3 20.9 9.2 23.6
-vline m2 -6.75 8.75 18.35 0.2
-via1 -6.75 8.75
-via1 -6.75 18.35
+vline m2 -7.4 8.75 18.35 0.2
+via1 -7.4 8.75
+via1 -7.4 18.35
 vline m2 -6.25 14.05 23.15 0.2
 via1 -6.25 14.05
 via1 -6.25 23.15
@@ -132,9 +132,9 @@ vline m1 -6.45 0.0 8.5 0.23
 vline m1 9.0 0.0 8.5 0.23
 hline m2 0.9 -6.1 7.9 0.2
 hline m2 2.0 -6.1 7.9 0.2
-hline m2 6.45 -6.1 7.9 0.2
-hline m2 7.0 -6.1 10.2 0.2
-hline m2 7.55 -6.1 7.9 0.2
+hline m2 6.45 -6.45 7.9 0.2
+hline m2 7.0 -6.45 10.2 0.2
+hline m2 7.55 -6.45 7.9 0.2
 
 # Place the input pair fingers: D N N P N N D D
 # The INP finger sits on the axis, which is also the centroid of the four
@@ -183,6 +183,7 @@ foreach side {-1 1} {
     device pfet_01v8 0.42 0.15 $away [expr {$side * 3.5}] $pullup
     device nfet_01v8 0.42 0.15 $away [expr {$side * 4.9}] $latch
     device pfet_01v8 0.42 0.15 $away [expr {$side * 4.9}] $pullup
+    device pfet_01v8 0.42 0.15 $away [expr {$side * 6.3}] $pullup
 
     # Join DRAIN to its reset device
     rect m1 [expr {$side * 0.79}] 10.005 [expr {$side * 1.21}] 10.895
@@ -197,7 +198,7 @@ foreach side {-1 1} {
     vline m1 [expr {$side * 0.47}] $latch $pullup
 
     # Tie the pull-ups to VDD and the inverter to VSS
-    foreach x {1.0 2.1 3.5 4.9} {
+    foreach x {1.0 2.1 3.5 4.9 6.3} {
         rect m1 [expr {$side * ($x - 0.21)}] 13.205 [expr {$side * ($x + 0.21)}] 13.8
     }
     rect m1 [expr {$side * 4.69}] 9.0 [expr {$side * 5.11}] 10.895
@@ -206,10 +207,11 @@ foreach side {-1 1} {
     rect m1 [expr {$side * 4.69}] 11.105 [expr {$side * 5.11}] 12.995
     vline m1 [expr {$side * 5.43}] $latch $pullup
 
-    # Run CLK_D to both reset gates
-    hline m2 $pullup [expr {$side * 2.63}] [expr {$side * 4.03}] 0.2
+    # Run CLK_D to the three reset gates
+    hline m2 $pullup [expr {$side * 2.63}] [expr {$side * 6.83}] 0.2
     via1 [expr {$side * 2.63}] $pullup
     via1 [expr {$side * 4.03}] $pullup
+    via1 [expr {$side * 6.83}] $pullup
     via2 [expr {$side * 4.03}] $pullup
     vline m3 [expr {$side * 4.03}] $pullup 14.2 0.3
 
@@ -217,6 +219,27 @@ foreach side {-1 1} {
     via1 [expr {$side * 4.9}] 12.3
     via2 [expr {$side * 4.9}] 12.3
     vline m3 [expr {$side * 4.9}] 12.3 21.45 0.3
+
+    # Bring PAIR up to its reset device on metal4
+    # Both legs span both pair tracks, as the cascode legs do.
+    set x [expr {$side * 6.0}]
+    set track [expr {$side < 0 ? 7.55 : 6.45}]
+    vline m4 $x 6.2 12.35 0.3
+    via2 $x $track
+    via3 $x $track
+    vline m1 [expr {$side * 6.3}] 12.35 12.88 0.23
+    hline m1 12.35 $x [expr {$side * 6.3}] 0.32
+    via1 $x 12.35
+    via2 $x 12.35
+    via3 $x 12.35
+
+    # Shield the leg on its outer side
+    # Otherwise the CLK_D wiring on the right couples to PAIR_N alone.
+    set shield [expr {$side * 6.75}]
+    vline m4 $shield 6.0 12.7 0.3
+    via1 $shield 8.75
+    via2 $shield 8.75
+    via3 $shield 8.75
 }
 
 # Tie both cascode gates to VDD along the axis
@@ -385,16 +408,17 @@ vline m1 9.0 $done_n $done_p
 via1 9.0 20.2
 via2 9.0 20.2
 via3 9.0 20.2
-vline m4 9.0 12.6 20.2 0.3
+vline m4 9.0 13.9 20.2 0.3
 
 # Place the delay capacitor, top plate on the right
-# Other metal3 keeps 1.2 um from the bottom plate.
+# It sits between the rails beside the output latch, clear of the PAIR_N
+# leg. Other metal3 keeps 1.2 um from the bottom plate.
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load comparator_parts
-getcell $unit 180 child 0 0 parent [expr {round(200 * (9.3 + $axis))}] [expr {round(200 * 11.5)}]
-rect m3 6.6 8.6 7.4 9.9
-via2 7.0 8.75
-via1 7.0 8.75
+getcell $unit 180 child 0 0 parent [expr {round(200 * (9.3 + $axis))}] [expr {round(200 * 16.25)}]
+rect m3 6.6 17.9 7.4 18.6
+via2 7.0 18.35
+via1 7.0 18.35
 
 # Draw the tail stack: mirror, clocked switch, run switch
 # Its gates face away from the pair, and CLK_D comes down on metal4.
@@ -406,7 +430,7 @@ rect m1 9.99 4.005 10.41 4.825
 rect m1 9.78 2.805 10.62 3.795
 rect m1 9.78 0.5 10.62 2.595
 rect m1 10.57 5.74 $right 5.97
-vline m4 11.0 3.9 10.3 0.3
+vline m4 11.0 3.9 15.5 0.3
 via1 11.0 3.9
 via2 11.0 3.9
 via3 11.0 3.9
