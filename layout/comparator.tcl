@@ -110,9 +110,9 @@ rail VSS 0.0 $left $right -6.7 12.6
 rail VSS 8.5 $left $right -6.7 12.6
 rail VDD 13.8 $left $right -6.7 6.7
 rail VSS 18.1 $left $right -6.7 9.2
-rail VDD 22.9 $left $right -3.1 9.0
+rail VDD 22.9 $left $right -4.6 9.0
 rect nwell -7.4 12.3 7.4 15.75
-rect nwell -3.3 20.9 9.2 23.6
+rect nwell -4.8 20.9 9.2 23.6
 vline m2 -7.4 8.75 18.35 0.2
 via1 -7.4 8.75
 via1 -7.4 18.35
@@ -218,7 +218,7 @@ foreach side {-1 1} {
     # Take SET or CLEAR up on metal3
     via1 [expr {$side * 4.9}] 12.3
     via2 [expr {$side * 4.9}] 12.3
-    vline m3 [expr {$side * 4.9}] 12.3 21.45 0.3
+    vline m3 [expr {$side * 4.9}] 12.3 20.35 0.3
 
     # Bring PAIR up to its reset device on metal4
     # Both legs span both pair tracks, as the cascode legs do.
@@ -332,8 +332,10 @@ hline m4 16.2 -5.7 5.9 0.3
 vline m4 5.9 16.2 23.4 0.3
 
 # Draw the DONE gate and the clock inverters
-# DONE columns: SET, Q, Q_B, CLEAR. The n row sits on the VSS rail.
-foreach x {-2.4 -0.8 0.8 2.4 5.9} {
+# DONE columns: CLEAR_B, SET, Q, Q_B, CLEAR, SET_B. Each half of the n row
+# is a stack of three from RUN at the axis to VSS at the outer column, and
+# the n row sits on the VSS rail.
+foreach x {-4.0 -2.4 -0.8 0.8 2.4 4.0 5.9} {
     device nfet_01v8 0.42 0.15 0 $x $done_n
     device pfet_01v8 0.42 0.15 180 $x $done_p
     vline m1 $x 19.785 21.72
@@ -343,38 +345,41 @@ device pfet_01v8 0.42 1 180 7.7 $done_p
 vline m1 7.7 19.785 21.72
 
 # Tie the supplies
-foreach x {-2.62 2.62 5.68} {
+foreach x {-4.22 4.22 5.68} {
     rect m1 [expr {$x - 0.115}] 18.6 [expr {$x + 0.115}] 19.51
 }
-foreach x {-2.62 -0.58 5.68} {
+foreach x {-4.22 -1.6 5.68} {
     rect m1 [expr {$x - 0.115}] 22.04 [expr {$x + 0.115}] 22.9
 }
 rect m1 6.94 18.6 7.17 19.51
 rect m1 6.94 22.04 7.17 22.9
 
-# Join the pull-down pairs and the pull-up pairs
-rect m1 -2.295 19.09 -0.905 19.51
-rect m1 -0.695 19.09 0.695 19.51
-rect m1 0.905 19.09 2.295 19.51
-rect m1 -2.295 22.04 -0.905 22.46
-rect m1 0.905 22.04 2.295 22.46
-
-# Join DONE_X across on metal2
-foreach x {-1.6 1.6} {
-    vline m1 $x 21.14 $done_p
-    via1 $x 21.3
+# Join the series nfets and the parallel pfets
+foreach side {-1 1} {
+    foreach y {19.09 22.04} {
+        rect m1 [expr {$side * 0.905}] $y [expr {$side * 2.295}] [expr {$y + 0.42}]
+        rect m1 [expr {$side * 2.505}] $y [expr {$side * 3.895}] [expr {$y + 0.42}]
+    }
 }
-hline m2 21.3 -1.6 1.6 0.2
+rect m1 -0.695 19.09 0.695 19.51
+rect m1 -0.695 22.04 0.695 22.46
+
+# Join DONE_X over the p row on metal2
+foreach x {-3.2 0 3.2} {
+    via1 $x $done_p
+}
+hline m2 $done_p -3.2 3.2 0.2
 
 # Collect RUN and take it down to the tail stack on metal2
-vline m1 0.25 $done_n $done_p
-rect m1 0.18 22.04 0.695 22.46
-via1 0.25 20.75
-rect m1 2.505 22.04 3.02 22.46
-vline m1 2.95 20.59 $done_p
-via1 2.95 20.75
-hline m2 20.75 0.25 12.0 0.2
-vline m2 12.0 2.6 20.85 0.2
+vline m1 0.25 $done_n 21.45
+vline m1 1.6 21.45 $done_p
+rect m1 4.105 22.04 4.62 22.46
+vline m1 4.55 21.45 $done_p
+foreach x {0.25 1.6 4.55} {
+    via1 $x 21.45
+}
+hline m2 21.45 0.25 12.0 0.2
+vline m2 12.0 2.6 21.55 0.2
 hline m2 2.7 11.0 12.0 0.2
 
 # Bring Q and Q_B up from the output latch
@@ -389,10 +394,38 @@ vline m3 -1.4 20.2 23.4 0.3
 
 # Bring SET and CLEAR in from their metal3 legs
 foreach side {-1 1} {
-    hline m3 21.3 [expr {$side * 4.9}] [expr {$side * 2.4}] 0.3
-    via2 [expr {$side * 2.4}] 21.3
-    via1 [expr {$side * 2.4}] 21.3
+    hline m3 20.2 [expr {$side * 4.9}] [expr {$side * 2.4}] 0.3
+    via2 [expr {$side * 2.4}] 20.2
+    via1 [expr {$side * 2.4}] 20.2
 }
+
+# Cross SET_B and CLEAR_B over to the far stacks
+# Each rises on metal3, runs the near half on the lower metal4 track and
+# the far half on the upper one, and goes down its column on metal4, so
+# the two routes mirror each other except where SET_B jumps the crossing
+# on metal3.
+set lower 17.0
+set upper 17.7
+foreach side {-1 1} {
+    set from [expr {$side * 3.0}]
+    set to [expr {-$side * 4.0}]
+    via2 $from 15.95
+    vline m3 $from 15.95 $lower 0.3
+    via3 $from $lower
+    vline m4 $to [expr {$upper - 0.15}] 20.95 0.3
+    via3 $to 20.95
+    via2 $to 20.95
+    via1 $to 20.95
+}
+hline m4 $lower -3.0 -0.7 0.3
+via3 -0.7 $lower
+vline m3 -0.7 $lower [expr {$upper + 0.15}] 0.3
+hline m3 $upper -0.7 0.7 0.3
+via3 0.7 $upper
+hline m4 $upper 0.7 4.0 0.3
+hline m4 $lower 3.0 0 0.3
+vline m4 0 [expr {$lower - 0.15}] [expr {$upper + 0.15}] 0.3
+hline m4 $upper 0 -4.0 0.3
 
 # Invert CLK twice into CLK_D
 rect m1 6.005 19.09 6.52 19.51
@@ -454,6 +487,7 @@ pin LATCH_N m1 0.79 11.4 1.21 11.6 0
 pin SET m3 -5.05 14.6 -4.75 15.0 0
 pin CLEAR m3 4.75 14.6 5.05 15.0 0
 pin Q_B m2 1.6 18.0 1.8 18.4 0
+pin RUN m2 10.0 21.35 10.5 21.55 0
 pin CLK_D m3 -0.5 13.9 0.5 14.2 0
 
 # Flatten and write the GDS
