@@ -92,7 +92,7 @@ proc rail {kind y x1 x2 tap1 tap2} {
 load comparator_parts
 
 # Set the rows and the cell edges
-set left -7.0
+set left -7.7
 set right 12.8
 set pair 4.4
 set cascode 9.8
@@ -110,12 +110,12 @@ rail VSS 0.0 $left $right -6.7 12.6
 rail VSS 8.5 $left $right -6.7 12.6
 rail VDD 13.8 $left $right -6.7 6.7
 rail VSS 18.1 $left $right -6.7 9.2
-rail VDD 22.9 $left $right -3.1 9.0
-rect nwell -6.9 12.3 6.9 15.75
-rect nwell -3.3 20.9 9.2 23.6
-vline m2 -6.75 8.75 18.35 0.2
-via1 -6.75 8.75
-via1 -6.75 18.35
+rail VDD 22.9 $left $right -4.6 9.0
+rect nwell -7.4 12.3 7.4 15.75
+rect nwell -4.8 20.9 9.2 23.6
+vline m2 -7.4 8.75 18.35 0.2
+via1 -7.4 8.75
+via1 -7.4 18.35
 vline m2 -6.25 14.05 23.15 0.2
 via1 -6.25 14.05
 via1 -6.25 23.15
@@ -132,9 +132,9 @@ vline m1 -6.45 0.0 8.5 0.23
 vline m1 9.0 0.0 8.5 0.23
 hline m2 0.9 -6.1 7.9 0.2
 hline m2 2.0 -6.1 7.9 0.2
-hline m2 6.45 -6.1 7.9 0.2
-hline m2 7.0 -6.1 10.2 0.2
-hline m2 7.55 -6.1 7.9 0.2
+hline m2 6.45 -6.45 7.9 0.2
+hline m2 7.0 -6.45 10.2 0.2
+hline m2 7.55 -6.45 7.9 0.2
 
 # Place the input pair fingers: D N N P N N D D
 # The INP finger sits on the axis, which is also the centroid of the four
@@ -183,6 +183,7 @@ foreach side {-1 1} {
     device pfet_01v8 0.42 0.15 $away [expr {$side * 3.5}] $pullup
     device nfet_01v8 0.42 0.15 $away [expr {$side * 4.9}] $latch
     device pfet_01v8 0.42 0.15 $away [expr {$side * 4.9}] $pullup
+    device pfet_01v8 0.42 0.15 $away [expr {$side * 6.3}] $pullup
 
     # Join DRAIN to its reset device
     rect m1 [expr {$side * 0.79}] 10.005 [expr {$side * 1.21}] 10.895
@@ -197,7 +198,7 @@ foreach side {-1 1} {
     vline m1 [expr {$side * 0.47}] $latch $pullup
 
     # Tie the pull-ups to VDD and the inverter to VSS
-    foreach x {1.0 2.1 3.5 4.9} {
+    foreach x {1.0 2.1 3.5 4.9 6.3} {
         rect m1 [expr {$side * ($x - 0.21)}] 13.205 [expr {$side * ($x + 0.21)}] 13.8
     }
     rect m1 [expr {$side * 4.69}] 9.0 [expr {$side * 5.11}] 10.895
@@ -206,17 +207,39 @@ foreach side {-1 1} {
     rect m1 [expr {$side * 4.69}] 11.105 [expr {$side * 5.11}] 12.995
     vline m1 [expr {$side * 5.43}] $latch $pullup
 
-    # Run CLK_D to both reset gates
-    hline m2 $pullup [expr {$side * 2.63}] [expr {$side * 4.03}] 0.2
+    # Run CLK_D to the three reset gates
+    hline m2 $pullup [expr {$side * 2.63}] [expr {$side * 6.83}] 0.2
     via1 [expr {$side * 2.63}] $pullup
     via1 [expr {$side * 4.03}] $pullup
+    via1 [expr {$side * 6.83}] $pullup
     via2 [expr {$side * 4.03}] $pullup
     vline m3 [expr {$side * 4.03}] $pullup 14.2 0.3
 
     # Take SET or CLEAR up on metal3
     via1 [expr {$side * 4.9}] 12.3
     via2 [expr {$side * 4.9}] 12.3
-    vline m3 [expr {$side * 4.9}] 12.3 21.45 0.3
+    vline m3 [expr {$side * 4.9}] 12.3 20.35 0.3
+
+    # Bring PAIR up to its reset device on metal4
+    # Both legs span both pair tracks, as the cascode legs do.
+    set x [expr {$side * 6.0}]
+    set track [expr {$side < 0 ? 7.55 : 6.45}]
+    vline m4 $x 6.2 12.35 0.3
+    via2 $x $track
+    via3 $x $track
+    vline m1 [expr {$side * 6.3}] 12.35 12.88 0.23
+    hline m1 12.35 $x [expr {$side * 6.3}] 0.32
+    via1 $x 12.35
+    via2 $x 12.35
+    via3 $x 12.35
+
+    # Shield the leg on its outer side
+    # Otherwise the CLK_D wiring on the right couples to PAIR_N alone.
+    set shield [expr {$side * 6.75}]
+    vline m4 $shield 6.0 12.7 0.3
+    via1 $shield 8.75
+    via2 $shield 8.75
+    via3 $shield 8.75
 }
 
 # Tie both cascode gates to VDD along the axis
@@ -309,8 +332,10 @@ hline m4 16.2 -5.7 5.9 0.3
 vline m4 5.9 16.2 23.4 0.3
 
 # Draw the DONE gate and the clock inverters
-# DONE columns: SET, Q, Q_B, CLEAR. The n row sits on the VSS rail.
-foreach x {-2.4 -0.8 0.8 2.4 5.9} {
+# DONE columns: CLEAR_B, SET, Q, Q_B, CLEAR, SET_B. Each half of the n row
+# is a stack of three from RUN at the axis to VSS at the outer column, and
+# the n row sits on the VSS rail.
+foreach x {-4.0 -2.4 -0.8 0.8 2.4 4.0 5.9} {
     device nfet_01v8 0.42 0.15 0 $x $done_n
     device pfet_01v8 0.42 0.15 180 $x $done_p
     vline m1 $x 19.785 21.72
@@ -320,38 +345,41 @@ device pfet_01v8 0.42 1 180 7.7 $done_p
 vline m1 7.7 19.785 21.72
 
 # Tie the supplies
-foreach x {-2.62 2.62 5.68} {
+foreach x {-4.22 4.22 5.68} {
     rect m1 [expr {$x - 0.115}] 18.6 [expr {$x + 0.115}] 19.51
 }
-foreach x {-2.62 -0.58 5.68} {
+foreach x {-4.22 -1.6 5.68} {
     rect m1 [expr {$x - 0.115}] 22.04 [expr {$x + 0.115}] 22.9
 }
 rect m1 6.94 18.6 7.17 19.51
 rect m1 6.94 22.04 7.17 22.9
 
-# Join the pull-down pairs and the pull-up pairs
-rect m1 -2.295 19.09 -0.905 19.51
-rect m1 -0.695 19.09 0.695 19.51
-rect m1 0.905 19.09 2.295 19.51
-rect m1 -2.295 22.04 -0.905 22.46
-rect m1 0.905 22.04 2.295 22.46
-
-# Join DONE_X across on metal2
-foreach x {-1.6 1.6} {
-    vline m1 $x 21.14 $done_p
-    via1 $x 21.3
+# Join the series nfets and the parallel pfets
+foreach side {-1 1} {
+    foreach y {19.09 22.04} {
+        rect m1 [expr {$side * 0.905}] $y [expr {$side * 2.295}] [expr {$y + 0.42}]
+        rect m1 [expr {$side * 2.505}] $y [expr {$side * 3.895}] [expr {$y + 0.42}]
+    }
 }
-hline m2 21.3 -1.6 1.6 0.2
+rect m1 -0.695 19.09 0.695 19.51
+rect m1 -0.695 22.04 0.695 22.46
+
+# Join DONE_X over the p row on metal2
+foreach x {-3.2 0 3.2} {
+    via1 $x $done_p
+}
+hline m2 $done_p -3.2 3.2 0.2
 
 # Collect RUN and take it down to the tail stack on metal2
-vline m1 0.25 $done_n $done_p
-rect m1 0.18 22.04 0.695 22.46
-via1 0.25 20.75
-rect m1 2.505 22.04 3.02 22.46
-vline m1 2.95 20.59 $done_p
-via1 2.95 20.75
-hline m2 20.75 0.25 12.0 0.2
-vline m2 12.0 2.6 20.85 0.2
+vline m1 0.25 $done_n 21.45
+vline m1 1.6 21.45 $done_p
+rect m1 4.105 22.04 4.62 22.46
+vline m1 4.55 21.45 $done_p
+foreach x {0.25 1.6 4.55} {
+    via1 $x 21.45
+}
+hline m2 21.45 0.25 12.0 0.2
+vline m2 12.0 2.6 21.55 0.2
 hline m2 2.7 11.0 12.0 0.2
 
 # Bring Q and Q_B up from the output latch
@@ -366,10 +394,38 @@ vline m3 -1.4 20.2 23.4 0.3
 
 # Bring SET and CLEAR in from their metal3 legs
 foreach side {-1 1} {
-    hline m3 21.3 [expr {$side * 4.9}] [expr {$side * 2.4}] 0.3
-    via2 [expr {$side * 2.4}] 21.3
-    via1 [expr {$side * 2.4}] 21.3
+    hline m3 20.2 [expr {$side * 4.9}] [expr {$side * 2.4}] 0.3
+    via2 [expr {$side * 2.4}] 20.2
+    via1 [expr {$side * 2.4}] 20.2
 }
+
+# Cross SET_B and CLEAR_B over to the far stacks
+# Each rises on metal3, runs the near half on the lower metal4 track and
+# the far half on the upper one, and goes down its column on metal4, so
+# the two routes mirror each other except where SET_B jumps the crossing
+# on metal3.
+set lower 17.0
+set upper 17.7
+foreach side {-1 1} {
+    set from [expr {$side * 3.0}]
+    set to [expr {-$side * 4.0}]
+    via2 $from 15.95
+    vline m3 $from 15.95 $lower 0.3
+    via3 $from $lower
+    vline m4 $to [expr {$upper - 0.15}] 20.95 0.3
+    via3 $to 20.95
+    via2 $to 20.95
+    via1 $to 20.95
+}
+hline m4 $lower -3.0 -0.7 0.3
+via3 -0.7 $lower
+vline m3 -0.7 $lower [expr {$upper + 0.15}] 0.3
+hline m3 $upper -0.7 0.7 0.3
+via3 0.7 $upper
+hline m4 $upper 0.7 4.0 0.3
+hline m4 $lower 3.0 0 0.3
+vline m4 0 [expr {$lower - 0.15}] [expr {$upper + 0.15}] 0.3
+hline m4 $upper 0 -4.0 0.3
 
 # Invert CLK twice into CLK_D
 rect m1 6.005 19.09 6.52 19.51
@@ -385,16 +441,17 @@ vline m1 9.0 $done_n $done_p
 via1 9.0 20.2
 via2 9.0 20.2
 via3 9.0 20.2
-vline m4 9.0 12.6 20.2 0.3
+vline m4 9.0 13.9 20.2 0.3
 
 # Place the delay capacitor, top plate on the right
-# Other metal3 keeps 1.2 um from the bottom plate.
+# It sits between the rails beside the output latch, clear of the PAIR_N
+# leg. Other metal3 keeps 1.2 um from the bottom plate.
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load comparator_parts
-getcell $unit 180 child 0 0 parent [expr {round(200 * (9.3 + $axis))}] [expr {round(200 * 11.5)}]
-rect m3 6.6 8.6 7.4 9.9
-via2 7.0 8.75
-via1 7.0 8.75
+getcell $unit 180 child 0 0 parent [expr {round(200 * (9.3 + $axis))}] [expr {round(200 * 16.25)}]
+rect m3 6.6 17.9 7.4 18.6
+via2 7.0 18.35
+via1 7.0 18.35
 
 # Draw the tail stack: mirror, clocked switch, run switch
 # Its gates face away from the pair, and CLK_D comes down on metal4.
@@ -406,7 +463,7 @@ rect m1 9.99 4.005 10.41 4.825
 rect m1 9.78 2.805 10.62 3.795
 rect m1 9.78 0.5 10.62 2.595
 rect m1 10.57 5.74 $right 5.97
-vline m4 11.0 3.9 10.3 0.3
+vline m4 11.0 3.9 15.5 0.3
 via1 11.0 3.9
 via2 11.0 3.9
 via3 11.0 3.9
@@ -430,6 +487,7 @@ pin LATCH_N m1 0.79 11.4 1.21 11.6 0
 pin SET m3 -5.05 14.6 -4.75 15.0 0
 pin CLEAR m3 4.75 14.6 5.05 15.0 0
 pin Q_B m2 1.6 18.0 1.8 18.4 0
+pin RUN m2 10.0 21.35 10.5 21.55 0
 pin CLK_D m3 -0.5 13.9 0.5 14.2 0
 
 # Flatten and write the GDS
