@@ -281,8 +281,29 @@ MIM spacing
    Fix: the via was moved 1.5 um below the row, and the enable switch's
    ring keeps only its top strip.
 
+Comparator wiring
+   Cause: DRC found a metal2 notch where the Q riser met its via2 pad, metal3
+   and metal4 width errors at the corners of 0.3 um wires, and a via stack
+   0.32 um from the delay capacitor's bottom plate. Extraction also put
+   0.4 fF more from TAIL on PAIR_N than on PAIR_P, because the last drain had
+   no TAIL column beside it, and the delay capacitor next to PAIR_N's leg
+   added 0.16 fF more.
+   Fix: wider jogs and wires run half a width past each corner, a TAIL column
+   beside the last drain, the capacitor moved beside the output latch and
+   VSS metal4 shields beside the PAIR legs. PAIR_P and PAIR_N now extract
+   8.745 and 8.752 fF, and the two latch nodes within 0.03 fF.
+
 Known weak points
 -----------------
+
+Threshold margin after extraction
+   The drawn comparator reads 5 to 6 mV higher for the min comparator than
+   its schematic, at every corner, while the max comparator moves by under
+   1 mV. The pair's own wiring couples INN to PAIR_N and TAIL about four
+   times as much as INP (0.74 against 0.18 fF), and a run with the
+   extracted capacitors removed gave back the schematic's threshold. The
+   min comparator reads 59.7 mV at ff_hot with the bounds near the bottom
+   of the window (offset bench, extracted), 0.3 mV inside the 60 mV row.
 
 Energy margin
    The second comparator's gates and resets raised the pixel's idle current

@@ -32,9 +32,9 @@ describes.
 The figures below come from `signoff sim` runs of this version's benches
 (one run folder a bench, `--samples 0` unless a row says otherwise), at the
 corners that each row names (tt: 1.8 V and 27 C; ss_cold: ss, 1.62 V, 0 C,
-passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The frontend and the
-memory are simulated from their extracted layouts, and the comparator from
-its schematic. The pixel itself is not drawn yet, so the wires between the
+passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The three leaves are
+drawn, and every figure is from their extracted layouts unless a row says
+schematic. The pixel itself is not drawn yet, so the wires between the
 leaves are estimated loads. No figure comes from a model.
 
 | Row | Limit | Result | Status |
@@ -43,7 +43,7 @@ leaves are estimated loads. No figure comes from a model.
 | Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.47 mV (VMAX near the top, VMIN near the bottom) | met |
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | met |
 | Follower current while on | 1 uA at most | 0.806 to 0.817 uA | met |
-| Comparator threshold, no mismatch | 40 to 60 mV | 44.1 to 55.7 mV over the three corners, both comparators | met |
+| Comparator threshold, no mismatch | 40 to 60 mV | 45.0 to 58.9 mV over the three corners, both comparators | met |
 | Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 35.3 to 56.4 mV (max comparator, sigma 3.5 mV) and 35.3 to 61.1 mV (min comparator, sigma 4.3 mV), schematic comparator | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
@@ -61,9 +61,9 @@ The project adds rows of its own from its design review:
 | Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.8 mV | met |
 | Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.58 to 0.35 mV over the three corners | met |
 | Step seen at V_P in the cell bench | 290 to 310 mV | 299.8 to 301.1 mV at every corner | met |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.1 to 55.7 mV over corners, levels and directions | met |
-| Threshold hysteresis, set less release threshold | 2 mV at most | 0.04 to 1.3 mV | met |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | about 200 ns at tt and ss_cold, under 230 ns at every corner | met |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
+| Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns (about 200 ns on the schematic) | met |
 
 The comparator decides once a frame from an idle state that it reaches only
 after milliseconds, so the offset bench idles a whole 30 fps frame between
