@@ -47,8 +47,8 @@ leaves are estimated loads. No figure comes from a model.
 | Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 35.3 to 56.4 mV (max comparator, sigma 3.5 mV) and 35.3 to 61.1 mV (min comparator, sigma 4.3 mV), schematic comparator | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 to 6 frames to clear, at all six | met |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners; 2 at ff_hot and 1.62 V | met at the row's corners |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags and 4 frames to clear each way, at all six | met |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 at every corner and supply | met |
 | Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 38.0 pJ and 27.3 pJ (177 pA idle) | met |
 | Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
 | Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
@@ -60,7 +60,7 @@ The project adds rows of its own from its design review:
 | Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | met |
 | Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.8 mV | met |
 | Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.58 to 0.35 mV over the three corners | met |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.8 to 301.1 mV at every corner | met |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.75 to 301.11 mV at every corner | met |
 | Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
 | Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns (about 200 ns on the schematic) | met |
