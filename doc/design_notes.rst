@@ -307,11 +307,11 @@ Threshold margin after extraction
 
 Energy margin
    The second comparator's gates and resets raised the pixel's idle current
-   at tt from 74 pA to 177 pA, so a frame at 15 fps costs 38.0 pJ against
-   the 40 pJ limit (energy bench, tt, extracted frontend and memory,
-   schematic comparator). Lengthening the tail switches to L = 0.5 um did
-   not change it, so the leakage sits in the comparator's logic and has not
-   been traced yet.
+   at tt from 74 pA to 177 pA (energy bench, schematic comparator), and a
+   frame at 15 fps costs 39.1 pJ against the 40 pJ limit with all three
+   leaves extracted (CI's signoff run). Lengthening the tail switches to
+   L = 0.5 um did not change the idle current, so the leakage sits in the
+   comparator's logic and has not been traced yet.
 
 Hysteresis at a crossed corner
    At ff, 1.62 V and 70 C the max comparator released at 54.5 mV and set at

@@ -29,27 +29,26 @@ describes.
 
 ## Results
 
-The figures below come from `signoff sim` runs of this version's benches
-(one run folder a bench, `--samples 0` unless a row says otherwise), at the
-corners that each row names (tt: 1.8 V and 27 C; ss_cold: ss, 1.62 V, 0 C,
-passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The three leaves are
-drawn, and every figure is from their extracted layouts unless a row says
-schematic. The pixel itself is not drawn yet, so the wires between the
-leaves are estimated loads. No figure comes from a model.
+The figures below are from CI's `signoff run` on a clean clone of this
+version, at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
+ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The
+three leaves are drawn, and every figure is from their extracted layouts.
+The pixel itself is not drawn yet, so the wires between the leaves are
+estimated loads. No figure comes from a model.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.392 to 0.408 over the three corners | met |
-| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.47 mV (VMAX near the top, VMIN near the bottom) | met |
+| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.389 to 0.407 over the three corners | met |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.32 mV (VMAX near the top, VMIN near the bottom) | met |
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | met |
 | Follower current while on | 1 uA at most | 0.806 to 0.817 uA | met |
 | Comparator threshold, no mismatch | 40 to 60 mV | 45.0 to 58.9 mV over the three corners, both comparators | met |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 35.3 to 56.4 mV (max comparator, sigma 3.5 mV) and 35.3 to 61.1 mV (min comparator, sigma 4.3 mV), schematic comparator | met |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 33.1 to 62.9 mV over both comparators | met |
 | Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
 | Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
 | Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags and 4 frames to clear each way, at all six | met |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 at every corner and supply | met |
-| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 38.0 pJ and 27.3 pJ (177 pA idle) | met |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners | met |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.1 pJ and 28.5 pJ | met |
 | Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
 | Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
 
@@ -58,12 +57,19 @@ The project adds rows of its own from its design review:
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | met |
-| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.8 mV | met |
-| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.58 to 0.35 mV over the three corners | met |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.75 to 301.11 mV at every corner | met |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.6 mV | met |
+| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.79 to -0.06 mV over the three corners | met |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.8 to 301.1 mV at every corner | met |
 | Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns (about 200 ns on the schematic) | met |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns | met |
+
+Two planted faults are caught: one INN finger of the pair turned off (the
+threshold falls under 40 mV) and UPDATE run beside BOUND in the memory's
+layout (the update injection leaves its 1 mV window). The configurations of
+the three drawn leaves (`signoff/frontend.toml`, `signoff/sc_memory.toml`,
+`signoff/comparator.toml`) end SIGNOFF PASS: zero DRC errors, an LVS match
+and their locked rows met on the extracted leaf.
 
 The comparator decides once a frame from an idle state that it reaches only
 after milliseconds, so the offset bench idles a whole 30 fps frame between
@@ -71,7 +77,9 @@ decisions and takes about a minute of one core a run. A whole-cell run of
 68 frames takes about 4 minutes of one core. `make crossed` runs the leaves'
 shortest benches at three crossed corners and writes `runs/crossed.txt`:
 every row holds there except the max comparator's hysteresis at ff, 1.62 V
-and 70 C (2.3 mV), which stands on `signoff/pending`. CI_TIME_SENTENCE
+and 70 C (2.3 mV, schematic comparator), which stands on `signoff/pending`.
+In the CI run on a clean clone of this version, `make check` took 1780 s of
+wall time on 8 cores, most of it in the offset runs of the threshold rows.
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason.
