@@ -85,12 +85,12 @@ dark: tools netlists layout
 	signoff sim $(CONFIG) dark --corner ff_hot
 
 # Record the 200-sample threshold spread at ss_cold, outside CI
-# About 9 CPU-hours: 400 offset runs of 80 s each.
+# About 8 CPU-hours: 400 offset runs of about 70 s each.
 JOBS ?= 4
 offset-200: tools netlists layout
 	@mkdir -p runs
 	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) offset --corner ss_cold --samples 200 --out build/signoff/offset-200 | tee build/signoff/offset-200.log
-	{ echo "offset bench, 200 mismatch samples at ss_cold, schematic"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
+	{ echo "Written by make offset-200: offset bench, 200 mismatch samples at ss_cold, extracted leaves"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
 	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
 
 # Run each leaf's shortest bench at the crossed corners, outside CI
