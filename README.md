@@ -78,7 +78,7 @@ decisions and takes about a minute of one core a run. A whole-cell run of
 shortest benches at three crossed corners and writes `runs/crossed.txt`:
 every row holds there except the max comparator's hysteresis at ff, 1.62 V
 and 70 C (2.3 mV, schematic comparator), which stands on `signoff/pending`.
-In the CI run on a clean clone of this version, `make check` took 1780 s of
+In the CI run on a clean clone of this version, `make check` took 1603 s of
 wall time on 8 cores, most of it in the offset runs of the threshold rows.
 
 Everything that is not met or not built yet stands in `signoff/pending` with
