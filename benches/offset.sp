@@ -15,7 +15,7 @@ Built-in threshold, hysteresis and decision time of the comparators
 * bench frames
 * Each frame idles as long as a 30 fps frame, so that every decision starts
 * from the state that the comparator reaches in the sensor.
-.param frame_time=33.3333333m start_time=1u write_frames=12
+.param frame_time=33.3333333m start_time=1u write_frames=4
 
 * conditions as nodes, for the control section
 vdirection DIRECTION_LEVEL 0 {direction}
@@ -113,7 +113,7 @@ xpixel VDD VSS PD VBP VBN VRST VMID PD_RESET BUFFER_ON SAMPLE COMPARE UPDATE_MAX
 xreceive_max Q_MAX VSS VSS DRIVE DRIVE FLAG_MAX sky130_fd_sc_hd__buf_1
 xreceive_min Q_MIN VSS VSS DRIVE DRIVE FLAG_MIN sky130_fd_sc_hd__buf_1
 
-.tran 10n {start_time+52*frame_time} 0 1m
+.tran 10n {start_time+48*frame_time} 0 1m
 .save v(DIRECTION_LEVEL) v(BOUND_LEVEL) v(FRAME_PERIOD) v(FIRST_FRAME) v(WRITE_FRAMES) v(DRIVE)
 + v(xpixel.vp) v(xpixel.vmax) v(xpixel.vmin) v(COMPARE) v(Q_MAX) v(Q_MIN) v(FLAG_MAX) v(FLAG_MIN)
 
@@ -155,59 +155,73 @@ else
   let residual = bound_now - input_now
 end
 
-* search each threshold from its own prior state of Q
-* Stage 1 bisects the set threshold, each test frame following a frame
-* that left Q at 0; stage 2 bisects the release threshold after a Q of 1;
-* stages 3 and 4 repeat one decision 5 mV past each threshold and time it.
-* A frame that only brings Q to the state that a test needs is a preset.
-let stage = 1
-let tests = 0
+* search both thresholds, each from its own prior state of Q
+* A frame that leaves Q at 0 is followed by a test of the set threshold, one
+* that leaves Q at 1 by a test of the release threshold, so the two
+* bisections interleave with few presets. Once a bisection is done, one
+* decision 5 mV past its threshold is timed. A frame that only brings Q to
+* the state that a test needs is a preset.
 let steps = 7
-let low = 0.025
-let high = 0.08
+let set_tests = 0
+let set_low = 0.025
+let set_high = 0.08
+let set_low_seen = 0
+let set_high_seen = 0
+let release_tests = 0
+let release_low = 0.025
+let release_high = 0.08
+let release_low_seen = 0
+let release_high_seen = 0
 let set_target = 0
 let release_target = 0
-let low_seen = 0
-let high_seen = 0
-let low_mv = 0
-let high_mv = 0
 let set_mv = 0
 let release_mv = 0
 let set_ns = 0
 let release_ns = 0
+let set_timed = 0
+let release_timed = 0
 let bound_v = 0
 let failed = 0
 let retries = 0
+let trim = 0
 let half = supply / 2
 let rising = 0.9 * supply
 let falling = 0.1 * supply
-while stage < 5
-  let prior = 0
-  if stage = 2
-    let prior = 1
-  end
-  if stage = 4
-    let prior = 1
-  end
-  let test = 0
-  if q_last = prior
-    let test = 1
-    let difference = (low + high) / 2
-    if stage = 3
-      let difference = set_target + 0.005
-    end
-    if stage = 4
-      let difference = release_target - 0.005
+let searching = 1
+while searching > 0
+
+  * pick the test that the present state of Q allows
+  let kind = 0
+  if q_last = 0
+    if set_tests < steps
+      let kind = 1
+      let difference = (set_low + set_high) / 2
+    else
+      if set_timed = 0
+        let kind = 3
+        let difference = set_target + 0.005
+      end
     end
   else
-    let difference = -0.03
-    if prior > 0
-      let difference = 0.12
+    if release_tests < steps
+      let kind = 2
+      let difference = (release_low + release_high) / 2
+    else
+      if release_timed = 0
+        let kind = 4
+        let difference = release_target - 0.005
+      end
+    end
+  end
+  if kind = 0
+    let difference = 0.12
+    if q_last > 0
+      let difference = -0.03
     end
   end
 
   * set the photodiode level of the next frame, then run the frame
-  let pd_level = level + up * (difference - residual)
+  let pd_level = level + up * (difference - residual - trim)
   alter vreset_level dc = $&pd_level
   let frame = frame + 1
   let stop_time = start_time + (frame + 0.5) * frame_time
@@ -215,110 +229,134 @@ while stage < 5
   resume
   delete all
 
-  * read the flag, the difference at the compare edge and the timing
+  * read the flag and the difference at the compare edge
+  meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
   if up > 0
     let q_now = v(FLAG_MAX)[length(time) - 1] gt half
-    meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
     meas tran bound_now find v(xpixel.vmax) when v(COMPARE)=$&edge rise=LAST
     let measured = input_now - bound_now
   else
     let q_now = v(FLAG_MIN)[length(time) - 1] gt half
-    meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
     meas tran bound_now find v(xpixel.vmin) when v(COMPARE)=$&edge rise=LAST
     let measured = bound_now - input_now
   end
-  if test > 0
-    let measured_mv = 1000 * measured
-    let target_mv = 1000 * difference
-    echo "frame $&frame stage $&stage target_mv $&target_mv difference_mv $&measured_mv q $&q_now"
-    if stage < 3
-      let tests = tests + 1
+  let measured_mv = 1000 * measured
+  let target_mv = 1000 * difference
+  echo "frame $&frame test $&kind target_mv $&target_mv difference_mv $&measured_mv q $&q_now"
+
+  * Each test frame corrects the next frame's level by how far this one
+  * missed its target, since the follower's gain is not quite one. A
+  * bisection counts only a test that lands inside its bracket, so the
+  * first frame after the writing frames, which can miss by tens of mV,
+  * serves to set the correction.
+  if kind > 0
+    let trim = trim + measured - difference
+  end
+
+  * narrow the set threshold
+  let inside = (measured gt set_low) * (measured lt set_high)
+  if kind = 1
+    if inside > 0
+      let set_tests = set_tests + 1
       if q_now > 0
-        let high = difference
-        let high_mv = measured_mv
-        let high_seen = 1
+        let set_high = measured
+        let set_high_seen = 1
       else
-        let low = difference
-        let low_mv = measured_mv
-        let low_seen = 1
-      end
-      if tests = steps
-        if low_seen * high_seen = 0
-          echo "offset: stage $&stage found no threshold between 25 and 80 mV"
-          let failed = 1
-        end
-        if stage = 1
-          let set_mv = (low_mv + high_mv) / 2
-          let set_target = (low + high) / 2
-          let bound_v = bound_now
-        else
-          let release_mv = (low_mv + high_mv) / 2
-          let release_target = (low + high) / 2
-        end
-        let stage = stage + 1
-        let tests = 0
-        let low = 0.025
-        let high = 0.08
-        let low_seen = 0
-        let high_seen = 0
-      end
-    else
-      * A frame can land a few mV short of its target after a large step in
-      * level, so a test that did not flip Q is repeated from the level it
-      * reached, up to three times, before it counts as no decision.
-      let intended_mv = set_mv + 5
-      if stage = 4
-        let intended_mv = release_mv - 5
-      end
-      let shortfall = (intended_mv - measured_mv) / 1000
-      let decided = 1
-      if q_now = prior
-        let decided = 0
-        if abs(shortfall) > 0.001
-          if retries < 3
-            let retries = retries + 1
-            if stage = 3
-              let set_target = set_target + shortfall
-            else
-              let release_target = release_target + shortfall
-            end
-          else
-            echo "offset: no decision 5 mV past the threshold in stage $&stage after three retries"
-            let failed = 1
-            let stage = stage + 1
-          end
-        else
-          echo "offset: no decision 5 mV past the threshold in stage $&stage"
-          let failed = 1
-          let stage = stage + 1
-        end
-      end
-      if decided > 0
-        if stage = 3
-          if up > 0
-            meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&rising rise=LAST
-          else
-            meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&rising rise=LAST
-          end
-          let set_ns = 1e9 * set_delay
-        else
-          if up > 0
-            meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&falling fall=LAST
-          else
-            meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&falling fall=LAST
-          end
-          let release_ns = 1e9 * release_delay
-        end
-        let stage = stage + 1
-        let retries = 0
+        let set_low = measured
+        let set_low_seen = 1
       end
     end
+    if set_tests = steps
+      if set_low_seen * set_high_seen = 0
+        echo "offset: no set threshold between 25 and 80 mV"
+        let failed = 1
+      end
+      let set_target = (set_low + set_high) / 2
+      let set_mv = 1000 * set_target
+      let bound_v = bound_now
+    end
   end
+
+  * narrow the release threshold
+  let inside = (measured gt release_low) * (measured lt release_high)
+  if kind = 2
+    if inside > 0
+      let release_tests = release_tests + 1
+      if q_now > 0
+        let release_high = measured
+        let release_high_seen = 1
+      else
+        let release_low = measured
+        let release_low_seen = 1
+      end
+    end
+    if release_tests = steps
+      if release_low_seen * release_high_seen = 0
+        echo "offset: no release threshold between 25 and 80 mV"
+        let failed = 1
+      end
+      let release_target = (release_low + release_high) / 2
+      let release_mv = 1000 * release_target
+    end
+  end
+
+  * time a decision 5 mV past a threshold
+  * A frame that lands over 1 mV from 5 mV past the threshold, or that does
+  * not flip Q, is repeated up to three times before the bench gives up.
+  if kind > 2
+    let prior = kind - 3
+    let intended_mv = set_mv + 5
+    if kind = 4
+      let intended_mv = release_mv - 5
+    end
+    let timed = 1
+    if q_now = prior
+      let timed = 0
+    end
+    if abs(measured_mv - intended_mv) > 1
+      let timed = 0
+    end
+    if timed = 0
+      if retries < 3
+        let retries = retries + 1
+      else
+        echo "offset: no decision 5 mV past the threshold in test $&kind after three retries"
+        let failed = 1
+      end
+    else
+      if kind = 3
+        if up > 0
+          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&rising rise=LAST
+        else
+          meas tran set_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&rising rise=LAST
+        end
+        let set_ns = 1e9 * set_delay
+        let set_timed = 1
+      else
+        if up > 0
+          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MAX) val=$&falling fall=LAST
+        else
+          meas tran release_delay trig v(COMPARE) val=$&half rise=LAST targ v(Q_MIN) val=$&falling fall=LAST
+        end
+        let release_ns = 1e9 * release_delay
+        let release_timed = 1
+      end
+      let retries = 0
+    end
+  end
+
+  * stop once both thresholds are found and timed
   let q_last = q_now
-  if frame > 50
+  if set_timed * release_timed > 0
+    let searching = 0
+  end
+  if failed > 0
+    let searching = 0
+  end
+  if frame > 45
     echo "offset: the search ran out of frames"
     let failed = 1
-    let stage = 5
+    let searching = 0
   end
 end
 
