@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory comparator
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools model
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -58,6 +58,26 @@ tb-reset: build/tb/reset_test.vvp
 tb-frame: build/tb/frame_edge_test.vvp
 	@command -v vvp >/dev/null || { echo "make: vvp is not on PATH" >&2; exit 1; }
 	vvp -n $<
+
+# Real-number model of the pixel
+MODEL := model/begzone_model_parameters.sv model/begzone_pixel_model.sv
+STIMULI := step ramp pulse
+MODEL_ARGS ?=
+
+build/model/frame_table.vvp: $(MODEL) model/frame_table.sv $(RTL)
+	@command -v iverilog >/dev/null || { echo "make: iverilog is not on PATH" >&2; exit 1; }
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s frame_table -o $@ $^
+
+# Run the model over each stimulus and print its frames and steps
+# Parameters go in MODEL_ARGS, e.g. MODEL_ARGS="+parameters=FILE +alpha_max=0.38".
+model: build/model/frame_table.vvp
+	@command -v vvp >/dev/null || { echo "make: vvp is not on PATH" >&2; exit 1; }
+	@for stimulus in $(STIMULI); do \
+	  vvp -n $< +stimulus=$$stimulus $(MODEL_ARGS) > build/model/$$stimulus.log || { cat build/model/$$stimulus.log; exit 1; }; \
+	  grep '^model:' build/model/$$stimulus.log; \
+	  tclsh benches/clearing.tcl --table build/model/$$stimulus.log || exit 1; \
+	done
 
 # Synthesise and reject latches
 synth-check: $(RTL)
@@ -115,7 +135,7 @@ signoff: tools netlists rtl layout
 	signoff run signoff/comparator.toml
 
 # Everything that CI runs
-check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
+check: tools netlists rtl layout tb-reset tb-frame model synth-check test dark signoff
 
 clean:
 	rm -rf build
