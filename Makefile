@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory comparator
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools model
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools model logic
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -79,6 +79,13 @@ model: build/model/frame_table.vvp
 	  tclsh benches/clearing.tcl --table build/model/$$stimulus.log || exit 1; \
 	done
 
+# Run the logic bench and fail on any failure or unknown output
+logic: tools
+	@mkdir -p build/logic
+	set -o pipefail; tclsh benches/logic.tcl | tee build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknowns = 0' build/logic/figures.txt \
+	  || { echo "make: the logic bench found failures or unknown outputs" >&2; exit 1; }
+
 # Synthesise and reject latches
 synth-check: $(RTL)
 	@command -v yosys >/dev/null || { echo "make: yosys is not on PATH" >&2; exit 1; }
@@ -135,7 +142,7 @@ signoff: tools netlists rtl layout
 	signoff run signoff/comparator.toml
 
 # Everything that CI runs
-check: tools netlists rtl layout tb-reset tb-frame model synth-check test dark signoff
+check: tools netlists rtl layout tb-reset tb-frame logic model synth-check test dark signoff
 
 clean:
 	rm -rf build

@@ -11,6 +11,7 @@ module reset_test;
   int seed;
   bit watch_unknown;
   int unknown_edges;
+  logic [8:0] unknown_outputs;
 
   // Free-running clock
   initial begin
@@ -25,6 +26,9 @@ module reset_test;
       #1;
       if ($isunknown(outputs)) begin
         unknown_edges++;
+        for (int index = 0; index < 9; index++)
+          if ($isunknown(outputs[index]))
+            unknown_outputs[index] = 1'b1;
         $display("FAIL: unknown output %b at %0t", outputs, $time);
       end
     end
@@ -67,6 +71,7 @@ module reset_test;
     failed = 0;
     seed = 11;
     unknown_edges = 0;
+    unknown_outputs = '0;
     watch_unknown = 1'b0;
     FRAME = 1'b0;
     LEARN = 1'b0;
@@ -153,6 +158,7 @@ module reset_test;
     wait_cycles(14);
 
     check(unknown_edges == 0, $sformatf("%0d edges with unknown outputs", unknown_edges));
+    $display("unknowns = %0d", $countones(unknown_outputs));
     finish_test("reset test");
   end
 
