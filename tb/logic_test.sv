@@ -336,6 +336,9 @@ module logic_test;
     COLD_SPEED = 2'd2;
     level = BRIGHT;
 
+    // Let the model read its parameters before its state is set
+    #1;
+
     // Learn from power-on states across the supply
     for (int top = 0; top < 3; top++)
       for (int bottom = 0; bottom < 3; bottom++)
