@@ -47,6 +47,27 @@ Icarus warnings
    Fix: a timescale in every module, and a period mask ``f & (n - 1)`` in place
    of the part-selects.
 
+FRAME still high as a burst ends
+   Cause: in the first logic test a second FRAME pulse given at the last
+   edge of BUSY (14.0 us) was still high at the burst's last edge, and the
+   clock then stopped. The controller never saw FRAME low, so the next
+   frame's FRAME was not a rising edge and that whole frame was lost. This
+   follows from the strobe rule, and the RTL is unchanged.
+   Fix: the logic test clocks two edges past a late strobe. A sensor that
+   can raise FRAME late in a sequence must likewise clock the controller
+   until it has seen FRAME low.
+
+Model
+-----
+
+Strings in Icarus
+   Cause: a ``case`` on a string compiled, but vvp stopped with an operand
+   width error, and a function's output arguments, associative arrays,
+   ``getc`` and a ternary between ``""`` and a string are not supported.
+   Fix: the parameter names are a list searched by index, each function
+   returns one value, strings are read by index, and the stimulus is chosen
+   with an ``if`` chain.
+
 Benches
 -------
 

@@ -55,13 +55,19 @@ First review
      - RESET_N clears the state, counter, BUSY and OVERRUN asynchronously and
        is released on CLK.
      - ``make tb-reset`` (no initial values, every output known after reset,
-       only RESET_N clears OVERRUN). The cell bench holds RESET_N low first.
+       only RESET_N clears OVERRUN). The logic bench counts the outputs that
+       are ever unknown after reset (row ``logic_reset_unknowns``) and asserts
+       RESET_N at eight points of a frame. The cell bench holds RESET_N low
+       first.
    * - R5
      - A FRAME held for two cycles set OVERRUN and counted twice.
      - Moderate
      - A strobe is a rising edge of FRAME seen at a CLK edge.
      - ``make tb-frame``: 40 frames of two-cycle FRAME pulses, cold updates
-       every 4, 8 and 16 frames, and a second FRAME inside a sequence.
+       every 4, 8 and 16 frames, and a second FRAME inside a sequence. The
+       logic bench gives a second FRAME at five points of BUSY, the last
+       at 14.0 us, and checks that the cold updates keep their phase
+       (row ``logic_failures``).
    * - R6
      - With a 6 mV sigma the threshold's low tail at ss_cold falls below
        25 mV one seed in five.
