@@ -34,7 +34,8 @@ version, at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
 ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The
 three leaves are drawn, and every figure is from their extracted layouts.
 The pixel itself is not drawn yet, so the wires between the leaves are
-estimated loads. No figure comes from a model.
+estimated loads. No figure comes from a model. The two controller rows are from
+`signoff sim signoff/begzone.toml logic --corner tt`, not from a CI run.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -49,8 +50,10 @@ estimated loads. No figure comes from a model.
 | Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags and 4 frames to clear each way, at all six | met |
 | Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners | met |
 | Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.1 pJ and 28.5 pJ | met |
-| Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
-| Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
+| Model against transistors, frames to clear | 1 frame at most | the model is built, its model bench is not | open |
+| Controller bench around the model, failures | 0 | 0 | met |
+| Controller outputs unknown after reset | 0 | 0 | met |
+| Controller flow, slack and violations | see limits | the flow script is not built yet | open |
 
 The project adds rows of its own from its design review:
 
@@ -66,7 +69,10 @@ The project adds rows of its own from its design review:
 
 Two planted faults are caught: one INN finger of the pair turned off (the
 threshold falls under 40 mV) and UPDATE run beside BOUND in the memory's
-layout (the update injection leaves its 1 mV window). The configurations of
+layout (the update injection leaves its 1 mV window). A third, the reserved
+HOT_SPEED code 3 decoded as the fastest rate, gives 360 failures in the
+logic bench when its patch is applied to a copy by hand. No CI run has
+checked it yet. The configurations of
 the three drawn leaves (`signoff/frontend.toml`, `signoff/sc_memory.toml`,
 `signoff/comparator.toml`) end SIGNOFF PASS: zero DRC errors, an LVS match
 and their locked rows met on the extracted leaf.
@@ -90,16 +96,62 @@ Run the whole cell at the typical corner and print its frame table:
 
     make sim
 
+Run the real-number model over a 300 mV step up and down, a slow ramp and a
+periodic pulse, and print each frame table with the frames to clear each
+step:
+
+    make model
+
+Run the controller's logic bench (the test around the model and the reset
+test) and fail on any failure or unknown output:
+
+    make logic
+
 Build everything and run every check that CI runs:
 
     make check
 
 `make check` netlists the schematics, draws the leaves, builds the controller,
-runs the Icarus tests, the synthesis check, the tcltest tests and the
-dark-frame run, and then `signoff run` on each configuration in `signoff/`.
+runs the Icarus tests, the logic bench, the model, the synthesis check, the
+tcltest tests and the dark-frame run, and then `signoff run` on each configuration in `signoff/`.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
 corners in `runs/crossed.txt`; CI runs neither.
+
+## Model
+
+The model in `model/` is a real-number SystemVerilog pixel driven by the
+controller RTL itself, run in Icarus. Each update moves a bound by alpha of
+its distance to the V_P held on C1 and adds the update injection. A bound
+drifts at its own rate over the time that passes between events. Each
+comparator decides as COMPARE rises, against its release threshold when its
+Q is 1 and its set threshold otherwise. The max comparator flags when V_P
+less VMAX exceeds its threshold, and the min comparator when VMIN less V_P
+does.
+
+You can give any parameter as a plusarg (`+alpha_max=0.38`) or in a file of
+`name = value` lines named by `+parameters=FILE`, with `#` comments. A
+plusarg wins over the file, and the first plusarg of a name wins over later
+ones. An unknown name, a garbled value or a missing file stops the run.
+With make, pass them in `MODEL_ARGS`.
+
+| Parameter | Unit | Default | Meaning |
+|---|---|---|---|
+| `alpha_max`, `alpha_min` | | 0.40 | update fraction of each memory |
+| `injection_max_mv`, `injection_min_mv` | mV | -0.4 | bound move at an update beyond alpha times its distance |
+| `drift_max_mv_per_s`, `drift_min_mv_per_s` | mV/s | -1.2, 1.2 | drift of each held bound, with its sign |
+| `set_max_mv`, `release_max_mv` | mV | 50.0, 49.8 | max comparator thresholds |
+| `set_min_mv`, `release_min_mv` | mV | 50.0, 49.8 | min comparator thresholds |
+| `noise_mv` | mV | 0 | sigma of the Gaussian noise drawn on V_P once a frame |
+| `seed` | | 1 | seed of that noise |
+| `fps` | 1/s | 30 | frame rate |
+| `hot_speed`, `cold_speed` | | 0, 2 | HOT_SPEED and COLD_SPEED codes (n_H = 1, n_C = 16) |
+
+The defaults are the measured figures of the results above. The hold bench
+gives the drift as a magnitude, so both bounds drift toward the middle of
+the band, which narrows it. With these defaults the model clears the
+300 mV step in 4 frames each way, raises no flag on the 1 mV a frame ramp,
+and flags each pulse after the first for 3 frames.
 
 ## Tools
 
@@ -125,9 +177,10 @@ stands in `signoff/pending` with its reason.
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
 | `layout/` | Magic scripts that draw the leaves |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
-| `benches/` | ngspice benches and the frame measurement `frames.tcl` |
+| `benches/` | ngspice benches, the logic bench and the frame measurements `frames.tcl` and `clearing.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
-| `tb/` | Icarus tests of the controller |
+| `model/` | real-number pixel model, its parameters and its frame-table testbench |
+| `tb/` | Icarus tests of the controller, among them the logic test around the model |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
 | `runs/` | recorded runs outside CI |
