@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory comparator
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check flow signoff dark offset-200 crossed tools
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -65,9 +65,28 @@ synth-check: $(RTL)
 	yosys -q -p 'read_slang $(RTL); synth -top begzone_ctrl; check -assert; select -assert-none t:$$*latch* t:$$_DLATCH* t:$$_SR_*'
 	@echo "synth-check: begzone_ctrl synthesised with no latch"
 
+# Place and route the controller with the stock ORFS flow
+# Every run starts from an empty work folder, because ORFS does not see a
+# change in flow/config.mk. A failed run removes 6_final.odb, which the final
+# step writes before its extraction.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/begzone_ctrl/base
+FLOW_CORES ?= 1
+flow: $(FLOW_RESULTS)/6_final.odb
+$(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/begzone_ctrl.sdc $(RTL)
+	@command -v openroad >/dev/null || { echo "make: openroad is not on PATH" >&2; exit 1; }
+	@test -f $(FLOW_HOME)/Makefile || { echo "make: no ORFS flow at $(FLOW_HOME); set FLOW_HOME" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	set -o pipefail; $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) finish 2>&1 | tee $(FLOW_WORK)/flow.log \
+	  || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "make: the flow wrote no $@ (see $(FLOW_WORK)/flow.log)" >&2; exit 1; }
+
 # Check the tools that the checks run
 tools:
-	@for tool in tclsh xschem magic ngspice iverilog vvp yosys signoff; do \
+	@for tool in tclsh xschem magic ngspice iverilog vvp yosys openroad klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 
@@ -106,7 +125,7 @@ crossed: tools netlists layout
 	@cat runs/crossed.txt
 
 # Sign off, then print what stays open
-signoff: tools netlists rtl layout
+signoff: tools netlists rtl layout flow
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -115,7 +134,7 @@ signoff: tools netlists rtl layout
 	signoff run signoff/comparator.toml
 
 # Everything that CI runs
-check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
+check: tools netlists rtl layout tb-reset tb-frame synth-check flow test dark signoff
 
 clean:
 	rm -rf build
