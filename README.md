@@ -50,7 +50,9 @@ estimated loads. No figure comes from a model.
 | Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners | met |
 | Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.1 pJ and 28.5 pJ | met |
 | Model against transistors, frames to clear | 1 frame at most | model not built yet | open |
-| Controller bench, reset test, flow | see limits | `make tb-reset` and `make tb-frame` pass; the command benches are not built yet | open |
+| Controller bench, reset test | see limits | `make tb-reset` and `make tb-frame` pass; the logic command bench is not built yet | open |
+| Controller after place and route: worst setup and hold slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | met |
+| Controller after place and route: routing and antenna violations | 0 | 0 | met |
 
 The project adds rows of its own from its design review:
 
@@ -63,6 +65,21 @@ The project adds rows of its own from its design review:
 | Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
 | Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns | met |
+
+The controller is placed and routed by the kit's stock OpenROAD flow for
+sky130hd in about 2 minutes of one core, on a 67 um square die. The flow bench
+times the routed controller at ss, 1.60 V, -40 C (slower than ss at 100 C in
+this library) and ff, 1.95 V, -40 C, and reads the router's and the antenna
+checker's reports. Its two rows above are from `signoff sim` of that bench on
+this version, not yet from a CI run.
+
+| Flow figure | Slow corner | Fast corner |
+|---|---|---|
+| Worst setup slack | 100.01 ns | 99.99 ns |
+| Worst hold slack | 0.609 ns | 0.113 ns |
+
+The worst setup slack belongs to the 100 ns bound on RESET_N. The register
+and port paths have about 395 ns to spare at 2 MHz.
 
 Two planted faults are caught: one INN finger of the pair turned off (the
 threshold falls under 40 mV) and UPDATE run beside BOUND in the memory's
@@ -90,12 +107,17 @@ Run the whole cell at the typical corner and print its frame table:
 
     make sim
 
+Place and route the controller (results, reports and the GDS under
+`build/flow/`):
+
+    make flow
+
 Build everything and run every check that CI runs:
 
     make check
 
 `make check` netlists the schematics, draws the leaves, builds the controller,
-runs the Icarus tests, the synthesis check, the tcltest tests and the
+runs the Icarus tests, the synthesis check, the controller's flow, the tcltest tests and the
 dark-frame run, and then `signoff run` on each configuration in `signoff/`.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
@@ -111,6 +133,8 @@ corners in `runs/crossed.txt`; CI runs neither.
 | ngspice 45 with XSPICE d_cosim | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller tests and the d_cosim image |
 | Yosys with read_slang | synthesis check of the controller |
+| OpenROAD and OpenROAD-flow-scripts (`/opt/orfs/flow`) | place and route of the controller, and its timing |
+| KLayout | the flow's GDS merge |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | SKY130 (sky130A) under `PDK_ROOT` | device models, xschem symbols, standard cells |
 
@@ -125,8 +149,9 @@ stands in `signoff/pending` with its reason.
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
 | `layout/` | Magic scripts that draw the leaves |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
-| `benches/` | ngspice benches and the frame measurement `frames.tcl` |
+| `benches/` | ngspice benches, the frame measurement `frames.tcl` and the flow bench `flow.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
+| `flow/` | flow configuration, constraints and timing script of the controller |
 | `tb/` | Icarus tests of the controller |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
