@@ -45,7 +45,7 @@ proc flow::route_violations {report log} {
             }
             incr count
             set expect srcs
-        } elseif {[regexp {^\tsrcs:( \S+)*$} $line]} {
+        } elseif {[regexp {^\tsrcs:( +\S+)* *$} $line]} {
             if {$expect ne "srcs"} {
                 error "flow: srcs out of place: $line"
             }

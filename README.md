@@ -117,8 +117,9 @@ Build everything and run every check that CI runs:
     make check
 
 `make check` netlists the schematics, draws the leaves, builds the controller,
-runs the Icarus tests, the synthesis check, the controller's flow, the tcltest tests and the
-dark-frame run, and then `signoff run` on each configuration in `signoff/`.
+runs the Icarus tests, the synthesis check, the controller's flow, the
+tcltest tests and the dark-frame run, and then `signoff run` on each
+configuration in `signoff/`.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
 corners in `runs/crossed.txt`; CI runs neither.
