@@ -53,7 +53,8 @@ estimated loads. No figure comes from a model. The two controller rows are from
 | Model against transistors, frames to clear | 1 frame at most | the model is built, its model bench is not | open |
 | Controller bench around the model, failures | 0 | 0 | met |
 | Controller outputs unknown after reset | 0 | 0 | met |
-| Controller flow, slack and violations | see limits | the flow script is not built yet | open |
+| Controller after place and route: worst setup and hold slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | met |
+| Controller after place and route: routing and antenna violations | 0 | 0 | met |
 
 The project adds rows of its own from its design review:
 
@@ -66,6 +67,21 @@ The project adds rows of its own from its design review:
 | Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
 | Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns | met |
+
+The controller is placed and routed by the kit's stock OpenROAD flow for
+sky130hd in about 2 minutes of one core, on a 67 um square die. The flow bench
+times the routed controller at ss, 1.60 V, -40 C (slower than ss at 100 C in
+this library) and ff, 1.95 V, -40 C, and reads the router's and the antenna
+checker's reports. Its two rows above are from `signoff sim` of that bench on
+this version, not yet from a CI run.
+
+| Flow figure | Slow corner | Fast corner |
+|---|---|---|
+| Worst setup slack | 100.01 ns | 99.99 ns |
+| Worst hold slack | 0.609 ns | 0.113 ns |
+
+The worst setup slack belongs to the 100 ns bound on RESET_N. The register
+and port paths have about 395 ns to spare at 2 MHz.
 
 Two planted faults are caught: one INN finger of the pair turned off (the
 threshold falls under 40 mV) and UPDATE run beside BOUND in the memory's
@@ -107,13 +123,19 @@ test) and fail on any failure or unknown output:
 
     make logic
 
+Place and route the controller (results, reports and the GDS under
+`build/flow/`):
+
+    make flow
+
 Build everything and run every check that CI runs:
 
     make check
 
 `make check` netlists the schematics, draws the leaves, builds the controller,
 runs the Icarus tests, the logic bench, the model, the synthesis check, the
-tcltest tests and the dark-frame run, and then `signoff run` on each configuration in `signoff/`.
+controller's flow, the tcltest tests and the dark-frame run, and then
+`signoff run` on each configuration in `signoff/`.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
 corners in `runs/crossed.txt`; CI runs neither.
@@ -163,6 +185,8 @@ and flags each pulse after the first for 3 frames.
 | ngspice 45 with XSPICE d_cosim | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller tests and the d_cosim image |
 | Yosys with read_slang | synthesis check of the controller |
+| OpenROAD and OpenROAD-flow-scripts (`/opt/orfs/flow`) | place and route of the controller, and its timing |
+| KLayout | the flow's GDS merge |
 | tclsh 8.6 with tcltest | measurement scripts and their tests |
 | SKY130 (sky130A) under `PDK_ROOT` | device models, xschem symbols, standard cells |
 
@@ -177,9 +201,10 @@ stands in `signoff/pending` with its reason.
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
 | `layout/` | Magic scripts that draw the leaves |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
-| `benches/` | ngspice benches, the logic bench and the frame measurements `frames.tcl` and `clearing.tcl` |
+| `benches/` | ngspice benches, the logic and flow benches and the frame measurements `frames.tcl` and `clearing.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
 | `model/` | real-number pixel model, its parameters and its frame-table testbench |
+| `flow/` | flow configuration, constraints and timing script of the controller |
 | `tb/` | Icarus tests of the controller, among them the logic test around the model |
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
