@@ -3,7 +3,7 @@
 
 package begzone_model_parameters;
 
-  localparam int COUNT = 15;
+  localparam int COUNT = 17;
 
   // Position of a name in the list, or -1
   function automatic int position(input string name);
@@ -11,7 +11,8 @@ package begzone_model_parameters;
     names = '{"alpha_max", "alpha_min", "injection_max_mv", "injection_min_mv",
               "drift_max_mv_per_s", "drift_min_mv_per_s",
               "set_max_mv", "release_max_mv", "set_min_mv", "release_min_mv",
-              "noise_mv", "seed", "fps", "hot_speed", "cold_speed"};
+              "noise_mv", "seed", "fps", "hot_speed", "cold_speed",
+              "step_mv", "steady_frames"};
     foreach (names[index])
       if (names[index] == name)
         return index;
@@ -29,7 +30,8 @@ package begzone_model_parameters;
     defaults = '{0.40, 0.40, -0.4, -0.4,
                  -1.2, 1.2,
                  50.0, 49.8, 50.0, 49.8,
-                 0.0, 1.0, 30.0, 0.0, 2.0};
+                 0.0, 1.0, 30.0, 0.0, 2.0,
+                 300.0, 10000.0};
     return defaults[index];
   endfunction
 

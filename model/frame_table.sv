@@ -7,7 +7,6 @@ module frame_table;
   localparam real HALF_PERIOD = 250.0;
   localparam int  BURST_EDGES = 30;
   localparam real BRIGHT = 0.9;
-  localparam real STEP = 0.3;
   localparam int  LEARN_FRAMES = 12;
   localparam int  STEADY_FRAMES = 20;
 
@@ -34,6 +33,7 @@ module frame_table;
   real   vmin;
   logic  dim;
   real   frame_time;
+  real   step;
   int    frame;
   string stimulus;
   real   vp_read;
@@ -100,8 +100,8 @@ module frame_table;
   // Step up and down by 300 mV, learning again between the steps
   task automatic run_step;
     settle(BRIGHT, 1'b0);
-    repeat (60) run_frame(BRIGHT + STEP, 1'b0, 1'b1);
-    repeat (LEARN_FRAMES) run_frame(BRIGHT + STEP, 1'b1, 1'b1);
+    repeat (60) run_frame(BRIGHT + step, 1'b0, 1'b1);
+    repeat (LEARN_FRAMES) run_frame(BRIGHT + step, 1'b1, 1'b1);
     repeat (60) run_frame(BRIGHT, 1'b0, 1'b0);
   endtask
 
@@ -120,15 +120,22 @@ module frame_table;
   task automatic run_pulse;
     settle(BRIGHT, 1'b0);
     repeat (12) begin
-      repeat (4) run_frame(BRIGHT + STEP, 1'b0, 1'b1);
+      repeat (4) run_frame(BRIGHT + step, 1'b0, 1'b1);
       repeat (20) run_frame(BRIGHT, 1'b0, 1'b0);
     end
+  endtask
+
+  // Learn, then hold still for the steady_frames parameter
+  task automatic run_steady;
+    repeat (LEARN_FRAMES) run_frame(BRIGHT, 1'b1, 1'b0);
+    repeat (int'(value("steady_frames"))) run_frame(BRIGHT, 1'b0, 1'b0);
   endtask
 
   initial begin
     if (!$value$plusargs("stimulus=%s", stimulus))
       stimulus = "step";
     frame_time = 1e9 / value("fps");
+    step = 1e-3 * value("step_mv");
     HOT_SPEED = 2'(int'(value("hot_speed")));
     COLD_SPEED = 2'(int'(value("cold_speed")));
     $display("model: %s stimulus, %0.1f fps, HOT_SPEED %0d, COLD_SPEED %0d",
@@ -153,6 +160,8 @@ module frame_table;
       run_ramp();
     else if (stimulus == "pulse")
       run_pulse();
+    else if (stimulus == "steady")
+      run_steady();
     else
       $fatal(1, "model: no stimulus named %s", stimulus);
     $display("model: %0d frames", frame);
