@@ -37,9 +37,11 @@ cbound_min BOUND_MIN 0 300f
 vcompare COMPARE_IN 0 pulse(0 {vdd} 9u 1n 1n 1u {frame_time})
 xdrive_compare COMPARE_IN 0 0 DRIVE DRIVE COMPARE sky130_fd_sc_hd__buf_2
 
-* Bound the time step around each decision, as the offset bench does.
-vwindow PACE_WINDOW 0 pulse(0 1 8.9u 10n 10n 1.7u {frame_time})
-bpace 0 PACE i=v(PACE_WINDOW)*10u*sin(2*pi*5e6*time)
+* Bound the time step around each decision. A 20 MHz current into a bench
+* capacitor keeps steps under about 2.5 ns from 8.9 to 9.8 us of each frame.
+* Thresholds at 20 and 50 MHz agree, while 5 MHz moved them by up to 2.5 mV.
+vwindow PACE_WINDOW 0 pulse(0 1 8.9u 10n 10n 0.9u {frame_time})
+bpace 0 PACE i=v(PACE_WINDOW)*10u*sin(2*pi*2e7*time)
 cpace PACE 0 1p
 rpace PACE 0 1meg
 
