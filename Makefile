@@ -131,20 +131,31 @@ dark: tools netlists layout
 	signoff sim $(CONFIG) dark --corner ff_hot
 
 # Record the 200-sample threshold spread at ss_cold, outside CI
-# About 8 CPU-hours: 400 offset runs of about 70 s each.
+# About 6 CPU-hours: 400 offset runs of about 55 s each.
 JOBS ?= 4
 offset-200: tools netlists layout
 	@mkdir -p runs
 	set -o pipefail; signoff sim -j $(JOBS) $(CONFIG) offset --corner ss_cold --samples 200 --out build/signoff/offset-200 | tee build/signoff/offset-200.log
 	{ echo "Written by make offset-200: offset bench, 200 mismatch samples at ss_cold, extracted leaves"; grep -E '^(offset|row) ' build/signoff/offset-200.log; } > runs/offset_200.txt
 	@grep -q '^row threshold_spread' runs/offset_200.txt || { echo "offset-200: no result recorded" >&2; exit 1; }
+	{ echo "# Written by make offset-200 from each mismatch run's log; an empty field is a run that printed no figure"; \
+	  echo "sample,direction,threshold_mv,set_mv,release_mv,hysteresis_mv"; \
+	  for log in build/signoff/offset-200/spec/offset/ss_cold_direction_*_sample_*/run.log; do \
+	    run=$${log%/run.log}; run=$${run##*/}; \
+	    direction=$${run#ss_cold_direction_}; direction=$${direction%%_sample_*}; \
+	    printf '%s,%s' $${run##*_sample_} $$direction; \
+	    for name in threshold_mv set_mv release_mv hysteresis_mv; do \
+	      printf ',%s' "$$(sed -n "s/^$$name = //p" $$log | tail -1)"; \
+	    done; \
+	    echo; \
+	  done | sort -t, -k2,2n -k1,1n; } > runs/offset_200.csv
 
 # Run each leaf's shortest bench at the crossed corners, outside CI
 # Every line that signoff prints goes to runs/crossed.txt, failures too.
 CROSSED := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high
 crossed: tools netlists layout
 	@mkdir -p runs build/signoff
-	{ echo "Written by make crossed: settle, alpha and offset benches at the crossed corners, schematic comparator, extracted frontend and memory"; \
+	{ echo "Written by make crossed: settle, alpha and offset benches at the crossed corners, extracted leaves"; \
 	  for corner in $(CROSSED); do \
 	    signoff sim -j $(JOBS) benches/crossed.toml settle alpha offset --corner $$corner --samples 0 \
 	      --out build/signoff/crossed-$$corner 2>&1 | grep -E '^(row|settle|alpha|offset) ' || echo "crossed: signoff sim failed at $$corner"; \

@@ -87,6 +87,15 @@ let cap_max = 1 / (2 * pi * 1e6 * abs(v(xpix.vmax)))
 let cap_min = 1 / (2 * pi * 1e6 * abs(v(xpix.vmin)))
 setplot tran1
 
+* print both bounds every 50 ms of the hold, for the datasheet's drift plot
+let trace_time = start
+while trace_time < finish + 1e-3
+  meas tran trace_max find v(xpix.vmax) at=$&trace_time
+  meas tran trace_min find v(xpix.vmin) at=$&trace_time
+  echo "hold_trace $&trace_time $&trace_max $&trace_min"
+  let trace_time = trace_time + 0.05
+end
+
 * drift and junction currents of VMAX, then VMIN
 * The n+ drain pulls its bound down and the p+ drain pushes it up.
 foreach memory max min

@@ -60,6 +60,35 @@ FRAME still high as a burst ends
 Model
 -----
 
+Thresholds of the block deck
+   The false-hot bench takes each sample's thresholds from the
+   two-comparator block deck, which feeds V_P through 40 kohm onto 400 fF
+   and the bound through 1 Gohm onto 300 fF, so that it costs about 12 s
+   a sample. Without mismatch at ff_hot it reads 49.7 mV for the max
+   comparator and 60.4 mV for the min comparator, against 54.1 and 58.4 mV
+   from the frame bench on the pixel (``signoff sim``, extracted leaves).
+   The model bench, whose counts are compared with the transistors', takes
+   its thresholds from the frame bench.
+
+Inner drain at the generator's size
+   The planted fault ``plain_inner_drain`` draws the p+ drain of the inner
+   switch at the generator's size, in the schematic and the layout. Applied
+   to a copy, it moved the hold bench's drift at ff_hot to 15.8 mV against
+   the 12 mV row, and the drift that the memory block deck hands to the
+   model from +0.56 to -15.2 mV/s. The false-hot rate of two ff_hot samples
+   stayed 0. The drift carries both bounds down, so only the max
+   comparator can flag, and V_P stands at most about 40 mV above VMAX
+   before a cold update (16 mV of drift over alpha), short of those
+   samples' 45.6 to 51 mV. The fault's entry is therefore aimed at the
+   hold row.
+
+Noise of a sample
+   ngspice has no periodic noise analysis, so the false-hot bench sizes
+   its noise from ``.noise`` of V_P with the follower on, C1 sampling and
+   the photodiode's reset switch closed, integrated from 1 Hz to 10 GHz
+   (0.50 mV at ff_hot, 0.63 to 0.72 mV at tt and ss_cold). This is an
+   estimate. The comparator's own noise during a decision is not in it.
+
 Strings in Icarus
    Cause: a ``case`` on a string compiled, but vvp stopped with an operand
    width error, and a function's output arguments, associative arrays,
@@ -257,6 +286,41 @@ Bounds left far from V_P
    Fix: twelve writing frames, and every test level is set from the
    difference that the writing frames leave.
 
+Brackets spoilt by the first search frame
+   Cause: with the bisection kept in target differences, the first frame
+   after only four writing frames landed 87 mV short of its target at
+   ss_cold, still counted as a test, and left a bracket that held no
+   threshold. The timed decision 5 mV past it then never flipped.
+   Fix: each bracket is kept in measured differences, a test counts only
+   when it lands inside its bracket, and each test frame corrects the next
+   frame's level by how far it missed. Test levels now land within 0.2 mV
+   of their targets after the first frame.
+
+Search time
+   Cause: the set and release searches ran one after the other, each test
+   from the wrong prior state of Q needed a preset frame, and twelve frames
+   wrote the bounds. A run took 35 frames, about 80 s alone and 104 s on
+   average in CI's parallel run.
+   Fix: the two searches interleave, each frame testing whichever threshold
+   the present state of Q allows, and four writing frames suffice once the
+   level correction above is in place. A run takes 17 to 22 frames, about
+   50 s alone.
+
+Time step during a decision
+   Cause: the two-comparator block deck (``benches/threshold.sp``) at
+   ff_hot gave thresholds that moved by up to 2.5 mV between a 5 MHz and a
+   20 MHz pacing current, and showed up to 2.5 mV of hysteresis at 5 MHz,
+   while 20 and 50 MHz agreed to the bisection's step and showed none.
+   Attempts on the frame bench: a 20 MHz pace with the XSPICE frame pulses
+   made decisions at ff_hot depend on the frames before them (a test 5 mV
+   past the set threshold did not flip after three tests near it), and
+   plain pulse sources in place of the XSPICE pulses made test levels land
+   up to 36 mV from their targets.
+   Fix: the block deck uses a 20 MHz pace from 8.9 to 9.8 us. The frame
+   bench keeps the 5 MHz pace and its XSPICE frame pulses, whose results
+   are consistent frame to frame. Its thresholds and hysteresis carry the
+   uncertainty given under the known weak points.
+
 Memory
 ------
 
@@ -334,7 +398,18 @@ Energy margin
    L = 0.5 um did not change the idle current, so the leakage sits in the
    comparator's logic and has not been traced yet.
 
-Hysteresis at a crossed corner
-   At ff, 1.62 V and 70 C the max comparator released at 54.5 mV and set at
-   52.2 mV, 2.3 mV apart against the 2 mV row (``make crossed``). It is on
-   ``signoff/pending`` and has not been mended.
+Threshold accuracy of the frame bench
+   The frame bench paces its time step at 5 MHz, which the block deck
+   shows to leave up to 2.5 mV of error in a threshold at ff_hot (see
+   "Time step during a decision"). Hysteresis figures under about 2.5 mV
+   from the frame bench are therefore not distinguished from that error,
+   and the threshold rows carry it too. The min comparator's 58.4 to
+   59.7 mV at ff_hot sits within that error of the 60 mV limit.
+
+Update injection at a crossed corner
+   At ss, 1.62 V, 0 C with resistors and capacitors low, the update
+   injection of a bound written 300 mV above the sample is -1.005 mV
+   against the +/-1 mV row (``make crossed``, all leaves extracted). The
+   low MIM corner makes C2 smallest, so the inner switch's channel charge
+   moves the bound furthest. It is on ``signoff/pending`` and has not been
+   mended.
