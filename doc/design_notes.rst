@@ -406,6 +406,21 @@ Threshold accuracy of the frame bench
    and the threshold rows carry it too. The min comparator's 58.4 to
    59.7 mV at ff_hot sits within that error of the 60 mV limit.
 
+Memory of a marginal decision at ff_hot
+   Under mismatch at ff_hot the two-comparator block deck found set and
+   release thresholds more than 2 mV apart in 8 of 30 samples for the max
+   comparator and 9 of 30 for the min comparator, up to 20.8 mV, with
+   either sign (``signoff sim`` of the false-hot bench, 30 samples). At
+   ss_cold all 30 samples agreed to the bisection's 0.5 mV step, and
+   without mismatch at ff_hot there was none. A scratch deck of one such
+   sample showed that the outcome depends on the difference of the
+   previous frame: after a decision at 120 mV a release test at 55 mV
+   fell to 0, while after a decision 2 mV past the set threshold the same
+   comparator held 1 down to 44 mV. The node that carries this over the
+   33 ms frame has not been found; the idle nodes printed (tail, foot,
+   pair and latch nodes, RUN) were the same after both. The threshold
+   rows without mismatch and the spread at ss_cold do not see it.
+
 Update injection at a crossed corner
    At ss, 1.62 V, 0 C with resistors and capacitors low, the update
    injection of a bound written 300 mV above the sample is -1.005 mV

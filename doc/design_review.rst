@@ -89,16 +89,23 @@ First review
    * - R8
      - The false-hot row would run only where drift is nil.
      - Moderate
-     - The stretch row runs at ss_cold and ff_hot.
-     - Not built yet. The falsehot bench and its planted fault are on
-       ``signoff/pending``.
+     - The stretch row runs at ss_cold and ff_hot, 30 samples each, with
+       each sample's thresholds, drift and noise from its own block runs.
+     - The falsehot bench (``benches/falsehot.tcl``) at both corners. The
+       planted fault ``plain_inner_drain`` (the inner switch's p+ drain at
+       the generator's size) is caught by ``hold_drift`` at 15.8 mV and
+       moves the model's drift at ff_hot from +0.56 to -15.2 mV/s. It left
+       the false-hot rate of two ff_hot samples at 0, so it is not aimed at
+       that row (``doc/design_notes.rst``).
    * - R9
      - One extracted row per drawn leaf would leave a row of sc_memory on the
        schematic.
      - Moderate
      - Once sc_memory is drawn, both of its rows are judged on the extracted
        netlist.
-     - Not built yet. The layouts are on ``signoff/pending``.
+     - sc_memory has its layout key in ``signoff/begzone.toml``, so
+       ``alpha``, ``hold_drift`` and ``alpha_injection`` run on its extracted
+       netlist in CI.
    * - R10
      - Without a maximum step, idle frames cost thousands of points.
      - Moderate
@@ -144,9 +151,7 @@ Second review
        bounds near the bottom and the top of the window in both directions at
        every corner, and ``threshold_mean`` covers the middle (45.7 to
        57.2 mV over all three levels on the schematic).
-       The offset bench ramps V_P towards a flag, so it cannot see a flag
-       that fails to clear. The cell rows at 1.62 V show that case and stand
-       on ``signoff/pending``.
+       The cell rows at 1.62 V and 1.98 V show that every flag clears.
    * - S4
      - A clearing count that stops at the first cold frame passes a flag that
        returns.
