@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := frontend sc_memory comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := frontend sc_memory comparator
+LAYOUTS := frontend sc_memory comparator begzone_pixel
 
 .PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools
 all: netlists rtl layout
@@ -15,7 +15,7 @@ CONFIG := signoff/begzone.toml
 
 # Netlist leaf schematics
 # xschem comments out the top cell's .subckt lines, so they are restored here for .include.
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/begzone_pixel.spice
 build/xschem/%.spice: xschem/%.sch
 	@command -v xschem >/dev/null || { echo "make: xschem is not on PATH" >&2; exit 1; }
 	@test -f $(XSCHEMRC) || { echo "make: no xschemrc at $(XSCHEMRC); set PDK_ROOT" >&2; exit 1; }
@@ -24,7 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(@D)/$*.raw.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
-# Draw the leaf layouts
+# Strip the wire loads from the pixel top for the layout match
+# Extraction supplies these capacitors, and the match refuses ideal elements.
+build/lvs/begzone_pixel.spice: spice/begzone_pixel.spice
+	@mkdir -p $(@D)
+	sed -e '/^[cC]/d' $< > $@
+
+# Draw the leaf layouts, then the pixel from the leaves' GDS
 # The GDS is removed first and looked for after, because Magic exits 0 even when a script stops.
 layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
@@ -34,6 +40,7 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > $(@D)/$*.log 2>&1
 	@test -s $@ || { echo "make: $< wrote no $@ (see $(@D)/$*.log)" >&2; exit 1; }
+build/layout/begzone_pixel.gds: build/layout/frontend.gds build/layout/sc_memory.gds build/layout/comparator.gds
 
 # Controller RTL and its tests
 RTL := rtl/begzone_ctrl.sv
@@ -113,6 +120,7 @@ signoff: tools netlists rtl layout
 	signoff run signoff/frontend.toml
 	signoff run signoff/sc_memory.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/begzone_pixel.toml
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff

@@ -1,0 +1,210 @@
+# Pixel layout
+
+# Coordinates are in um. The two memories share the VSS rail at y 0 to 0.5,
+# the min memory mirrored about y = 0.25, and the comparators sit to their
+# right, mirrored about the same line.
+set output build/layout/begzone_pixel.gds
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc hline {layer y x1 x2 {w 0.2}} {
+    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+}
+
+proc vline {layer x y1 y2 {w 0.2}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.32
+    square m2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.37
+    square m3 $x $y 0.5
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.5
+    square m4 $x $y 0.5
+    square via3 $x $y 0.32
+}
+
+proc pin {name layer x1 y1 x2 y2 {port 1}} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$port} {port make}
+}
+
+# Place a leaf with its origin at x y, upright or upside down
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+# Read the drawn leaves
+# Read-only cells are written back exactly as their own scripts drew them.
+gds readonly true
+foreach leaf {frontend sc_memory comparator} {
+    gds read build/layout/$leaf.gds
+}
+load begzone_pixel
+
+# Set the leaf origins
+# The comparators stand 0.3 um apart across the axis, because the shield
+# vias beside their VSS rails would clash if the rails were shared.
+set comparator_x 67.2
+set comparator_max 0.4
+set comparator_min 0.1
+set frontend_y 2.935
+
+# Place the leaves
+place sc_memory 0 0
+place sc_memory 0 0.5 v
+place frontend 0 $frontend_y
+place comparator $comparator_x $comparator_max
+place comparator $comparator_x $comparator_min v
+
+# Join the VSS rails across the channel
+rect m1 61.0 -0.4 66.6 0.9
+
+# Tie the frontend rail down to the shared one
+foreach x {5.2 11.2} {
+    vline m1 $x 0.3 [expr {$frontend_y + 0.3}] 0.4
+}
+
+# Run VDD from the frontend to the max memory
+hline m1 [expr {$frontend_y + 5.6}] 13.4 32.9 0.46
+rect m1 32.5 [expr {$frontend_y + 5.37}] 32.9 10.5
+rect m1 32.5 10.0 34.0 10.5
+
+# Run VDD from each memory to its comparator
+foreach side {1 -1} {
+    set memory [expr {0.25 + $side * 10.0}]
+    set comparator [expr {0.25 + $side * 14.2}]
+    hline m1 $memory 61.0 64.7 0.5
+    vline m1 64.45 $memory $comparator 0.5
+    hline m1 $comparator 64.2 66.6 0.5
+}
+
+# Join the two comparators' VDD on the right
+foreach y {14.45 -13.95} {
+    hline m1 $y 86.9 88.75 0.5
+    via1 88.5 $y
+    via2 88.5 $y
+}
+vline m3 88.5 -13.95 14.45 0.3
+
+# Bring VP from the frontend to both sample gates
+via1 4.0 7.0
+via2 4.0 7.0
+hline m3 7.0 4.0 48.8 0.3
+foreach y {7.0 -6.5} {
+    via1 48.8 $y
+    via2 48.8 $y
+}
+vline m3 48.8 -6.5 7.0 0.3
+
+# Bring VP along the axis to both comparators
+# VP enters INP of the max comparator and INN of the min one.
+hline m3 0.25 48.8 61.6 0.3
+vline m3 61.6 -1.9 1.3 0.3
+foreach y {1.3 -1.9} {
+    via2 61.6 $y
+    hline m2 $y 61.6 68.2
+}
+
+# Take each bound down its memory's right edge to its comparator
+# The bounds stay on metal4 in the channel and reach metal2 only beside the
+# comparator inputs, clear of every UPDATE, SAMPLE and COMPARE wire.
+vline m4 62.5 2.4 8.6 0.4
+vline m4 62.5 -8.1 -0.8 0.4
+foreach y {2.4 -0.8} {
+    via3 62.5 $y
+    via2 62.5 $y
+    hline m2 $y 62.5 68.2
+}
+
+# Carry the comparators' input shields out into the channel
+foreach y {0.75 1.85 2.95 -0.25 -1.35 -2.45} {
+    hline m2 $y 63.0 67.7
+}
+
+# Join the memories' VMID on metal4
+foreach y {7.0 -6.5} {
+    via1 55.4 $y
+    via2 55.4 $y
+    via3 55.4 $y
+}
+vline m4 55.4 -6.5 7.0 0.4
+
+# Run the memory controls in from the left edge
+# SAMPLE and HOLD cross the axis on metal3 to reach both memories.
+foreach y {1.0 1.5 2.0 -0.5 -1.0 -1.5} {
+    hline m2 $y 0 33.7
+}
+foreach x {3.0 4.2} top {1.0 2.0} bottom {-0.5 -1.5} {
+    via2 $x $top
+    via2 $x $bottom
+    vline m3 $x $bottom $top 0.3
+}
+
+# Bring VBP and BUFFER_ON out to the left edge
+vline m2 6.75 2.45 [expr {$frontend_y + 0.2}] 0.26
+hline m2 2.55 0 6.88
+via1 13.3 [expr {$frontend_y + 1.415}]
+vline m2 13.3 [expr {$frontend_y + 1.415}] 9.335
+hline m2 9.235 0 13.4
+
+# Join both comparators' VBN on the right
+foreach y {6.255 -5.755} {
+    hline m1 $y 86.9 88.0 0.23
+    via1 87.7 $y
+}
+vline m2 87.7 -5.755 6.255
+
+# Run COMPARE round the right of both comparators
+hline m4 23.65 79.95 89.45 0.3
+hline m4 -23.15 79.95 89.45 0.3
+vline m4 89.3 -23.3 23.8 0.3
+
+# Label the ports
+pin VDD m3 88.35 -0.2 88.65 0.2
+pin VSS m1 62.0 -0.4 63.0 0.9
+pin PD m1 1.885 4.935 2.115 5.335
+pin VBP m2 0 2.45 0.4 2.65
+pin VBN m2 87.6 0 87.8 0.4
+pin VRST m2 0 4.03 0.4 4.29
+pin VMID m4 55.2 0.0 55.6 0.5
+pin PD_RESET m2 0 3.545 0.4 3.805
+pin BUFFER_ON m2 0 9.135 0.4 9.335
+pin SAMPLE m2 0 0.9 0.4 1.1
+pin COMPARE m4 89.15 0 89.45 0.4
+pin UPDATE_MAX m2 0 1.4 0.4 1.6
+pin UPDATE_MIN m2 0 -1.1 0.4 -0.9
+pin HOLD m2 0 1.9 0.4 2.1
+pin Q_MAX m3 72.65 23.4 72.95 23.8
+pin Q_MIN m3 72.65 -23.3 72.95 -22.9
+
+# Label the probed nets
+pin VP m3 50.0 0.1 50.6 0.4 0
+pin VMAX m4 62.3 4.0 62.7 4.6 0
+pin VMIN m4 62.3 -4.1 62.7 -3.5 0
+
+# Write the GDS
+file mkdir [file dirname $output]
+gds write $output
+puts "begzone_pixel: wrote $output"
+quit -noprompt
