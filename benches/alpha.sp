@@ -46,19 +46,21 @@ xreceive2 q_min 0 0 vdrv vdrv q_min_out sky130_fd_sc_hd__buf_1
 .tran 5n {16*frame_time+20u} 0 20n
 
 .control
-save v(xpix.xmax.top) v(xpix.vmax) v(xpix.xmin.top) v(xpix.vmin)
+save v(xpix.vp) v(xpix.vmax) v(xpix.vmin)
 run
 
 * update fraction at frame 16, injection at the settled frame 15
-* Injection is referred to the level that C1 holds while SAMPLE is still high,
-* so that injection over alpha is the bound's steady error against V_P. Once
-* SAMPLE falls, C1 also carries the outer half's channel charge, which the
-* outer half takes back when it closes for the update.
+* The sampled level is read from V_P 0.1 us before SAMPLE falls, where C1
+* follows it within its settling error, because C1's top plate is no net of
+* the extracted pixel. Injection is referred to that level, so that injection
+* over alpha is the bound's steady error against V_P. Once SAMPLE falls, C1
+* also carries the outer half's channel charge, which the outer half takes
+* back when it closes for the update.
+meas tran top_16 find v(xpix.vp) at=329.4u
+meas tran sampled_15 find v(xpix.vp) at=309.4u
 foreach memory max min
-  meas tran top_16 find v(xpix.x{$memory}.top) at=330.4u
   meas tran before_16 find v(xpix.v{$memory}) at=330.4u
   meas tran after_16 find v(xpix.v{$memory}) at=336u
-  meas tran sampled_15 find v(xpix.x{$memory}.top) at=309.4u
   meas tran before_15 find v(xpix.v{$memory}) at=310.4u
   meas tran after_15 find v(xpix.v{$memory}) at=316u
   let alpha = (after_16 - before_16) / (top_16 - before_16)
