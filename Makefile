@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory comparator begzone_pixel
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools plots
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -121,6 +121,11 @@ signoff: tools netlists rtl layout
 	signoff run signoff/sc_memory.toml
 	signoff run signoff/comparator.toml
 	signoff run signoff/begzone_pixel.toml
+
+# Draw the pixel layout picture for the datasheet
+PYTHON_EXE ?= python3
+plots: build/layout/begzone_pixel.gds
+	$(PYTHON_EXE) doc/plots/pixel_layout.py
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame synth-check test dark signoff
