@@ -68,7 +68,7 @@ load begzone_pixel
 set comparator_x 67.2
 set comparator_max 0.4
 set comparator_min 0.1
-set frontend_y 2.935
+set frontend_y 4.1
 
 # Place the leaves
 place sc_memory 0 0
@@ -80,14 +80,18 @@ place comparator $comparator_x $comparator_min v
 # Join the VSS rails across the channel
 rect m1 61.0 -0.4 66.6 0.9
 
-# Tie the frontend rail down to the shared one
+# Tie the frontend rail and the control shields to the shared rail
 foreach x {5.2 11.2} {
-    vline m1 $x 0.3 [expr {$frontend_y + 0.3}] 0.4
+    vline m1 $x -2.3 [expr {$frontend_y + 0.3}] 0.4
+    foreach y {1.5 2.5 3.5 -1.0 -2.0} {
+        via1 $x $y
+    }
 }
 
-# Run VDD from the frontend to the max memory
-hline m1 [expr {$frontend_y + 5.6}] 13.4 32.9 0.46
-rect m1 32.5 [expr {$frontend_y + 5.37}] 32.9 10.5
+# Run VDD from the frontend to the max memory, below C1's top-plate bus
+rect m1 13.4 9.0 13.8 [expr {$frontend_y + 5.83}]
+hline m1 9.0 13.4 32.9 0.46
+rect m1 32.5 9.0 32.9 10.5
 rect m1 32.5 10.0 34.0 10.5
 
 # Run VDD from each memory to its comparator
@@ -108,18 +112,26 @@ foreach y {14.45 -13.95} {
 vline m3 88.5 -13.95 14.45 0.3
 
 # Bring VP from the frontend to both sample gates
-via1 4.0 7.0
-via2 4.0 7.0
-hline m3 7.0 4.0 48.8 0.3
-foreach y {7.0 -6.5} {
+# VP drops to y = 4.6 before it reaches the memory, 5 um below C1's top-plate
+# bus, and joins the two memories 1.2 um left of the sample gates, clear of
+# TOP. VP falls by about 0.7 V once BUFFER_ON falls, and any coupling to C1
+# would carry part of that into the update.
+set y [expr {$frontend_y + 4.065}]
+via1 4.0 $y
+via2 4.0 $y
+hline m3 $y 4.0 15.15 0.3
+vline m3 15.0 4.45 [expr {$y + 0.15}] 0.3
+hline m3 4.6 14.85 48.8 0.3
+hline m3 -4.1 47.45 48.8 0.3
+vline m3 47.6 -4.25 4.75 0.3
+foreach y {4.6 -4.1} {
     via1 48.8 $y
     via2 48.8 $y
 }
-vline m3 48.8 -6.5 7.0 0.3
 
 # Bring VP along the axis to both comparators
 # VP enters INP of the max comparator and INN of the min one.
-hline m3 0.25 48.8 61.6 0.3
+hline m3 0.25 47.6 61.6 0.3
 vline m3 61.6 -1.9 1.3 0.3
 foreach y {1.3 -1.9} {
     via2 61.6 $y
@@ -151,22 +163,41 @@ foreach y {7.0 -6.5} {
 vline m4 55.4 -6.5 7.0 0.4
 
 # Run the memory controls in from the left edge
-# SAMPLE and HOLD cross the axis on metal3 to reach both memories.
-foreach y {1.0 1.5 2.0 -0.5 -1.0 -1.5} {
-    hline m2 $y 0 33.7
+# The controls run 1 um apart with a VSS shield between each pair, and UPDATE
+# and HOLD step onto the memory's 0.5 um pitch only in the last 2 um. Along an
+# unshielded 33 um run, UPDATE kicked SAMPLE and HOLD enough to move the bound
+# by 0.06 mV an update. SAMPLE and HOLD cross the axis on metal3 to reach both
+# memories.
+foreach side {1 -1} {
+    set sample [expr {0.25 + $side * 0.75}]
+    set update [expr {0.25 + $side * 1.25}]
+    set hold [expr {0.25 + $side * 1.75}]
+    set update_far [expr {0.25 + $side * 1.75}]
+    set hold_far [expr {0.25 + $side * 2.75}]
+    hline m2 $sample 0 33.7
+    hline m2 $update_far 0 31.6
+    vline m2 31.5 [expr {min($update, $update_far) - 0.1}] [expr {max($update, $update_far) + 0.1}]
+    hline m2 $update 31.4 33.7
+    hline m2 $hold_far 0 32.6
+    vline m2 32.5 [expr {min($hold, $hold_far) - 0.1}] [expr {max($hold, $hold_far) + 0.1}]
+    hline m2 $hold 32.4 33.7
+    foreach shield {1.25 2.25} {
+        hline m2 [expr {0.25 + $side * $shield}] 0.6 30.8
+    }
 }
-foreach x {3.0 4.2} top {1.0 2.0} bottom {-0.5 -1.5} {
+hline m2 3.5 0.6 30.8
+foreach x {3.0 4.2} top {1.0 3.0} bottom {-0.5 -2.5} {
     via2 $x $top
     via2 $x $bottom
     vline m3 $x $bottom $top 0.3
 }
 
 # Bring VBP and BUFFER_ON out to the left edge
-vline m2 6.75 2.45 [expr {$frontend_y + 0.2}] 0.26
-hline m2 2.55 0 6.88
+vline m2 6.75 3.9 [expr {$frontend_y + 0.2}] 0.26
+hline m2 4.0 0 6.88
 via1 13.3 [expr {$frontend_y + 1.415}]
-vline m2 13.3 [expr {$frontend_y + 1.415}] 9.335
-hline m2 9.235 0 13.4
+vline m2 13.3 [expr {$frontend_y + 1.415}] 10.5
+hline m2 10.4 0 13.4
 
 # Join both comparators' VBN on the right
 foreach y {6.255 -5.755} {
@@ -183,18 +214,18 @@ vline m4 89.3 -23.3 23.8 0.3
 # Label the ports
 pin VDD m3 88.35 -0.2 88.65 0.2
 pin VSS m1 62.0 -0.4 63.0 0.9
-pin PD m1 1.885 4.935 2.115 5.335
-pin VBP m2 0 2.45 0.4 2.65
+pin PD m1 1.885 [expr {$frontend_y + 2.0}] 2.115 [expr {$frontend_y + 2.4}]
+pin VBP m2 0 3.9 0.4 4.1
 pin VBN m2 87.6 0 87.8 0.4
-pin VRST m2 0 4.03 0.4 4.29
+pin VRST m2 0 [expr {$frontend_y + 1.095}] 0.4 [expr {$frontend_y + 1.355}]
 pin VMID m4 55.2 0.0 55.6 0.5
-pin PD_RESET m2 0 3.545 0.4 3.805
-pin BUFFER_ON m2 0 9.135 0.4 9.335
+pin PD_RESET m2 0 [expr {$frontend_y + 0.61}] 0.4 [expr {$frontend_y + 0.87}]
+pin BUFFER_ON m2 0 10.3 0.4 10.5
 pin SAMPLE m2 0 0.9 0.4 1.1
 pin COMPARE m4 89.15 0 89.45 0.4
-pin UPDATE_MAX m2 0 1.4 0.4 1.6
-pin UPDATE_MIN m2 0 -1.1 0.4 -0.9
-pin HOLD m2 0 1.9 0.4 2.1
+pin UPDATE_MAX m2 0 1.9 0.4 2.1
+pin UPDATE_MIN m2 0 -1.6 0.4 -1.4
+pin HOLD m2 0 2.9 0.4 3.1
 pin Q_MAX m3 72.65 23.4 72.95 23.8
 pin Q_MIN m3 72.65 -23.3 72.95 -22.9
 
