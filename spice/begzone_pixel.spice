@@ -21,53 +21,52 @@ xcmin VDD VSS VMIN VP COMPARE VBN Q_MIN comparator
 * VP, read from the extracted layout of layout/begzone_pixel.tcl
 cwire_vp_vmax VP VMAX 0.0495f
 cwire_vp_vmin VP VMIN 0.161f
-cwire_vp_sample VP SAMPLE 0.126f
-cwire_vp_update_max VP UPDATE_MAX 0.162f
-cwire_vp_update_min VP UPDATE_MIN 0.137f
-cwire_vp_hold VP HOLD 0.156f
-cwire_vp_buffer_on VP BUFFER_ON 0.14f
-cwire_vp_vbp VP VBP 0.143f
-cwire_vp_vmid VP VMID 0.124f
-cwire_vp_vdd VP VDD 0.688f
-cwire_vp_vss VP VSS 7.56f
+cwire_vp_sample VP SAMPLE 0.23f
+cwire_vp_update_max VP UPDATE_MAX 0.178f
+cwire_vp_update_min VP UPDATE_MIN 0.138f
+cwire_vp_hold VP HOLD 0.214f
+cwire_vp_buffer_on VP BUFFER_ON 0.155f
+cwire_vp_vbp VP VBP 0.153f
+cwire_vp_vmid VP VMID 0.105f
+cwire_vp_vdd VP VDD 0.472f
+cwire_vp_vss VP VSS 7.78f
 
 * bounds, read from the extracted layout of layout/begzone_pixel.tcl
 * Coupling from COMPARE, SAMPLE and the UPDATE lines onto either bound is
 * under 0.02 fF, so none is listed.
 cwire_vmax_vmid VMAX VMID 0.0692f
-cwire_vmax_vdd VMAX VDD 0.13f
+cwire_vmax_vdd VMAX VDD 0.131f
 cwire_vmax_vss VMAX VSS 1.14f
 cwire_vmin_vmid VMIN VMID 0.0834f
 cwire_vmin_vdd VMIN VDD 0.129f
 cwire_vmin_vss VMIN VSS 1.25f
 
 * control lines, read from the extracted layout of layout/begzone_pixel.tcl
-cwire_sample_update_max SAMPLE UPDATE_MAX 2.81f
-cwire_sample_update_min SAMPLE UPDATE_MIN 2.81f
-cwire_sample_hold SAMPLE HOLD 0.21f
-cwire_sample_vss SAMPLE VSS 2.06f
+cwire_sample_update_max SAMPLE UPDATE_MAX 0.241f
+cwire_sample_update_min SAMPLE UPDATE_MIN 0.241f
+cwire_sample_hold SAMPLE HOLD 0.204f
+cwire_sample_vss SAMPLE VSS 7.23f
 cwire_update_max_update_min UPDATE_MAX UPDATE_MIN 0.221f
-cwire_update_max_hold UPDATE_MAX HOLD 2.85f
-cwire_update_max_vss UPDATE_MAX VSS 0.32f
-cwire_update_min_hold UPDATE_MIN HOLD 2.85f
-cwire_update_min_vss UPDATE_MIN VSS 0.21f
-cwire_hold_vbp HOLD VBP 0.557f
-cwire_hold_vss HOLD VSS 3.32f
+cwire_update_max_hold UPDATE_MAX HOLD 0.237f
+cwire_update_max_vss UPDATE_MAX VSS 5.37f
+cwire_update_min_hold UPDATE_MIN HOLD 0.237f
+cwire_update_min_vss UPDATE_MIN VSS 5.36f
+cwire_hold_vss HOLD VSS 10.6f
 cwire_compare_vdd COMPARE VDD 0.63f
 cwire_compare_vss COMPARE VSS 3.78f
-cwire_buffer_on_vbp BUFFER_ON VBP 0.0795f
-cwire_buffer_on_vdd BUFFER_ON VDD 0.461f
-cwire_buffer_on_vss BUFFER_ON VSS 1.2f
-cwire_pd_reset_vbp PD_RESET VBP 0.0815f
+cwire_buffer_on_vbp BUFFER_ON VBP 0.0808f
+cwire_buffer_on_vdd BUFFER_ON VDD 0.496f
+cwire_buffer_on_vss BUFFER_ON VSS 1.39f
+cwire_pd_reset_vbp PD_RESET VBP 0.107f
 
 * supplies and bias, read from the extracted layout of layout/begzone_pixel.tcl
-cwire_pd_vss PD VSS 0.0877f
-cwire_vrst_vss VRST VSS 0.0587f
-cwire_vbp_vss VBP VSS 0.532f
+cwire_pd_vss PD VSS 0.0907f
+cwire_vrst_vss VRST VSS 0.0588f
+cwire_vbp_vss VBP VSS 1.2f
 cwire_vbn_vdd VBN VDD 0.21f
 cwire_vbn_vss VBN VSS 0.964f
-cwire_vmid_vdd VMID VDD 0.0613f
-cwire_vmid_vss VMID VSS 0.961f
-cwire_vdd_vss VDD VSS 6.87f
+cwire_vmid_vdd VMID VDD 0.0616f
+cwire_vmid_vss VMID VSS 0.983f
+cwire_vdd_vss VDD VSS 7.13f
 
 .ends begzone_pixel
