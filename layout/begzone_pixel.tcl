@@ -164,10 +164,10 @@ vline m4 55.4 -6.5 7.0 0.4
 
 # Run the memory controls in from the left edge
 # The controls run 1 um apart with a VSS shield between each pair, and UPDATE
-# and HOLD step onto the memory's 0.5 um pitch only in the last 2 um. Along an
-# unshielded 33 um run, UPDATE kicked SAMPLE and HOLD enough to move the bound
-# by 0.06 mV an update. SAMPLE and HOLD cross the axis on metal3 to reach both
-# memories.
+# and HOLD step onto the memory's 0.5 um pitch only in the last 2 um. At that
+# pitch all the way, UPDATE had 2.8 fF to each of SAMPLE and HOLD, and both
+# must stay still while the bound is being updated. SAMPLE and HOLD cross the
+# axis on metal3 to reach both memories.
 foreach side {1 -1} {
     set sample [expr {0.25 + $side * 0.75}]
     set update [expr {0.25 + $side * 1.25}]

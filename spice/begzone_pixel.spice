@@ -32,8 +32,8 @@ cwire_vp_vdd VP VDD 0.472f
 cwire_vp_vss VP VSS 7.78f
 
 * bounds, read from the extracted layout of layout/begzone_pixel.tcl
-* Coupling from COMPARE, SAMPLE and the UPDATE lines onto either bound is
-* under 0.02 fF, so none is listed.
+* The wiring adds under 0.02 fF from COMPARE, SAMPLE or the UPDATE lines onto
+* either bound, so none is listed.
 cwire_vmax_vmid VMAX VMID 0.0692f
 cwire_vmax_vdd VMAX VDD 0.131f
 cwire_vmax_vss VMAX VSS 1.14f
