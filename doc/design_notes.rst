@@ -293,6 +293,18 @@ Comparator wiring
    VSS metal4 shields beside the PAIR legs. PAIR_P and PAIR_N now extract
    8.745 and 8.752 fF, and the two latch nodes within 0.03 fF.
 
+Pixel wiring
+   Cause: on the first drawn pixel the update injection read -0.98 mV at
+   ss_cold (alpha bench, extracted pixel), about 0.2 mV more than with the
+   estimated wire loads. V_P falls by about 0.7 V once BUFFER_ON falls,
+   before the update, and its route ran 2.5 um from C1's top-plate bus and
+   crossed TOP, which added 0.1 fF from V_P to C1.
+   Fix: V_P runs 5 um below the bus and joins the two memories 1.2 um left of
+   the sample gates, which brought ss_cold to -0.94 mV. The controls were
+   also spread 1 um apart with VSS shields between them, which took the
+   coupling from UPDATE to SAMPLE and to HOLD from 2.8 to 0.24 fF and left
+   the injection as it was.
+
 Known weak points
 -----------------
 
@@ -317,3 +329,12 @@ Hysteresis at a crossed corner
    At ff, 1.62 V and 70 C the max comparator released at 54.5 mV and set at
    52.2 mV, 2.3 mV apart against the 2 mV row (``make crossed``). It is on
    ``signoff/pending`` and has not been mended.
+
+Update injection on the extracted pixel
+   The bound moves by -0.94 mV at an update at ss_cold with the bound near
+   the top of the window (alpha bench, extracted pixel), 0.06 mV inside the
+   1 mV row, where the estimated wire loads gave -0.79 mV at worst. Part of
+   the difference is V_P's fall after BUFFER_ON, which reaches the bound and
+   C1 through their coupling to V_P (0.15 fF from INP to INN within the
+   comparator, up to 0.16 fF of the pixel's wiring and 0.03 fF onto TOP). No
+   single wire accounts for the rest.

@@ -126,9 +126,11 @@ Second review
      - Only the three leaves are drawn, so the wires between them are in no
        netlist.
      - Serious
-     - Not built yet. The pixel top stays a SPICE subcircuit with estimated
-       wire loads until the pixel layout is drawn.
-     - ``signoff/pending`` lists the pixel layout.
+     - The pixel is drawn by ``layout/begzone_pixel.tcl`` from the drawn
+       leaves, and the wire loads and coupling between the leaves in
+       ``spice/begzone_pixel.spice`` are read from its extraction.
+     - ``signoff/begzone_pixel.toml`` extracts the pixel whole and judges
+       ``threshold_mean`` and ``alpha_injection`` on it.
    * - S3
      - The threshold was measured only at mid-window, though the tail current
        and so the pair's inversion level move with the input level.

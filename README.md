@@ -29,11 +29,11 @@ describes.
 
 ## Results
 
-The figures below are from CI's `signoff run` on a clean clone of this
-version, at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
-ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives low). The
-three leaves are drawn, and every figure is from their extracted layouts.
-The pixel itself is not drawn yet, so the wires between the leaves are
+The figures below are from CI's `signoff run` on a clean clone of the
+version before the pixel layout, at the corners that each row names (tt:
+1.8 V and 27 C; ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V,
+70 C, passives low). The three leaves are drawn, and every figure is from
+their extracted layouts. In that run the wires between the leaves were still
 estimated loads. No figure comes from a model.
 
 | Row | Limit | Result | Status |
@@ -78,8 +78,28 @@ decisions and takes about a minute of one core a run. A whole-cell run of
 shortest benches at three crossed corners and writes `runs/crossed.txt`:
 every row holds there except the max comparator's hysteresis at ff, 1.62 V
 and 70 C (2.3 mV, schematic comparator), which stands on `signoff/pending`.
-In the CI run on a clean clone of this version, `make check` took 1603 s of
+In the CI run on a clean clone of that version, `make check` took 1603 s of
 wall time on 8 cores, most of it in the offset runs of the threshold rows.
+
+The whole pixel is drawn as well, by `layout/begzone_pixel.tcl` from the
+leaves' GDS (89.5 um by 47.5 um, pictured in `doc/plots/pixel_layout.png`).
+The two memories share one VSS rail, the min memory mirrored below it, and
+the comparators sit to their right, mirrored in the same way. Each bound runs
+on metal4 down its memory's right edge into the channel between the memories
+and the comparators, and reaches metal2 only beside its comparator's input,
+between VSS shields. The control lines enter from the left edge between VSS
+shields of their own. The pixel's wiring adds under 0.02 fF from COMPARE,
+SAMPLE or either UPDATE onto a bound, against 0.05 fF from UPDATE within the
+memory itself. The wire loads between the leaves in `spice/begzone_pixel.spice`,
+which the models configuration simulates, are read from the pixel's
+extraction. The pixel's own configuration `signoff/begzone_pixel.toml`
+extracts it whole and ends SIGNOFF PASS:
+
+| Row | Limit | Result on the extracted pixel |
+|---|---|---|
+| DRC, LVS | no error, a match | no error, 176 devices and 16 ports match |
+| Comparator threshold, no mismatch | 40 to 60 mV | 44.6 to 58.7 mV over the three corners, both comparators |
+| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.94 to -0.11 mV over the three corners |
 
 Everything that is not met or not built yet stands in `signoff/pending` with
 its reason.
@@ -94,9 +114,10 @@ Build everything and run every check that CI runs:
 
     make check
 
-`make check` netlists the schematics, draws the leaves, builds the controller,
+`make check` netlists the schematics, draws the leaves and the pixel, builds the controller,
 runs the Icarus tests, the synthesis check, the tcltest tests and the
 dark-frame run, and then `signoff run` on each configuration in `signoff/`.
+`make plots` draws the pixel layout picture from its GDS.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
 corners in `runs/crossed.txt`; CI runs neither.
@@ -107,7 +128,8 @@ corners in `runs/crossed.txt`; CI runs neither.
 |---|---|
 | `signoff` | sign-off of every row of the specification over corners and mismatch |
 | xschem | netlists of the leaf schematics |
-| Magic | drawn leaves, from one Tcl script each under `layout/` |
+| Magic | drawn leaves and pixel, from one Tcl script each under `layout/` |
+| KLayout Python module (`PYTHON_EXE`) | the pixel layout picture |
 | ngspice 45 with XSPICE d_cosim | every bench; the controller runs in Icarus through d_cosim |
 | Icarus Verilog 13 | controller tests and the d_cosim image |
 | Yosys with read_slang | synthesis check of the controller |
@@ -123,7 +145,7 @@ stands in `signoff/pending` with its reason.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
-| `layout/` | Magic scripts that draw the leaves |
+| `layout/` | Magic scripts that draw the leaves and the pixel |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
 | `benches/` | ngspice benches and the frame measurement `frames.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
@@ -131,4 +153,4 @@ stands in `signoff/pending` with its reason.
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
 | `runs/` | recorded runs outside CI |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, plots and their scripts |
