@@ -179,10 +179,15 @@ signoff: tools netlists rtl layout flow
 	signoff run signoff/comparator.toml
 	signoff run signoff/begzone_pixel.toml
 
-# Draw the pixel layout picture for the datasheet
+# Draw the datasheet's plots
+# The step, drift and threshold plots read the runs of make check and make
+# offset-200, and need matplotlib in python3.
 PYTHON_EXE ?= python3
 plots: build/layout/begzone_pixel.gds
 	$(PYTHON_EXE) doc/plots/pixel_layout.py
+	python3 doc/plots/step.py
+	python3 doc/plots/drift.py
+	python3 doc/plots/thresholds.py
 
 # Everything that CI runs
 check: tools netlists rtl layout tb-reset tb-frame logic model synth-check flow test dark signoff

@@ -435,11 +435,14 @@ Memory of a marginal decision at ff_hot
 
 Update injection at a crossed corner
    At ss, 1.62 V, 0 C with resistors and capacitors low, the update
-   injection of a bound written 300 mV above the sample is -1.005 mV
-   against the +/-1 mV row (``make crossed``, all leaves extracted). The
-   low MIM corner makes C2 smallest, so the inner switch's channel charge
-   moves the bound furthest. It is on ``signoff/pending`` and has not been
-   mended.
+   injection of a bound written 300 mV above the sample is -1.128 mV
+   against the +/-1 mV row (``make crossed``, all leaves extracted, wire
+   loads from the drawn pixel). The low MIM corner makes C2 smallest, so
+   the inner switch's channel charge and V_P's fall after BUFFER_ON move
+   the bound furthest. It is on ``signoff/pending`` and has not been
+   mended. The hysteresis of 2.3 mV that the first crossed run found at
+   ff, 1.62 V, 70 C (schematic comparator, sequential searches) is 0.23 mV
+   in this run, with the drawn comparator and the interleaved searches.
 
 Update injection on the extracted pixel
    The bound moves by -0.94 mV at an update at ss_cold with the bound near
