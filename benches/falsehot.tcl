@@ -62,6 +62,7 @@ proc falsehot::main {} {
     dict for {name value} $parameters {
         puts "$name = $value"
     }
+    puts "falsehot: noise_mv is an estimate from .noise, since ngspice has no periodic noise analysis"
     puts "flagged_frames = $flagged"
     puts "rate = $rate"
 }
