@@ -30,7 +30,7 @@ test figures-no-log "a missing log fails" -body {
 
 # Decks written at the run's corner
 test deck-order "header and cells come first, the given parameters last" -setup {
-    array set saved [array get ::env SIGNOFF_*]
+    set saved_signoff [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) /runs/header.spice
     set ::env(SIGNOFF_NETLIST) /runs/cells.spice
 } -body {
@@ -42,17 +42,17 @@ test deck-order "header and cells come first, the given parameters last" -setup 
         [llength [lsearch -all $lines .end]] [llength [lsearch -all $lines ".include spice/*"]]
 } -cleanup {
     array unset ::env SIGNOFF_*
-    array set ::env [array get saved]
+    array set ::env $saved_signoff
     removeFile deck.sp
 } -match glob -result {{.include /runs/header.spice} {.include /runs/cells.spice} {.include /*/spice/bias.spice} {.param level=0.2} .end 1 0}
 
 test deck-no-header "a deck without the run's header fails" -setup {
-    array set saved [array get ::env SIGNOFF_*]
+    set saved_signoff [array get ::env SIGNOFF_*]
     array unset ::env SIGNOFF_*
 } -body {
     blocks::deck benches/noise.sp [file join [temporaryDirectory] deck.sp] {}
 } -cleanup {
-    array set ::env [array get saved]
+    array set ::env $saved_signoff
 } -returnCodes error -match glob -result "*SIGNOFF_HEADER is not set*"
 
 # Clearing counts of model and transistors
