@@ -187,4 +187,26 @@ RESULTS_TABLE
 Known limitations
 -----------------
 
-KNOWN_LIMITATIONS
+- The photodiode is a bench model (a kit junction, two MIM units and a
+  current source for light), so the dark level and the light calibration
+  hold for that model only.
+- At ff_hot under mismatch the comparator remembers a marginal decision:
+  in the two-comparator block deck, 17 of 60 threshold pairs of 30 samples
+  set and released more than 2 mV apart, up to 20.8 mV, depending on the
+  previous frame's difference. The threshold rows, which run without
+  mismatch, and the spread at ss_cold do not see it
+  (``doc/design_notes.rst``).
+- The frame bench paces its time step at 5 MHz, which leaves up to about
+  2.5 mV of numerical error in a threshold. The min comparator's threshold
+  at ff_hot lies within that error of the 60 mV limit.
+- The update injection of a bound written 300 mV above the sample is
+  -1.13 mV at the crossed corner ss, 1.62 V, 0 C with the capacitors low,
+  outside the project's 1 mV row (``runs/crossed.txt``).
+- Energy at 15 fps is within 1 pJ of the 40 pJ limit, and the source of the
+  comparator's idle current of about 180 pA has not been traced.
+- The false-hot rate uses noise on V_P estimated from ``.noise``, without
+  the comparator's own decision noise, and thresholds from the block deck,
+  which reads up to about 4 mV from the frame bench.
+- A FRAME still high when a burst ends is never seen low, so the next frame
+  is lost. The sensor must hold FRAME for exactly two cycles and clock until
+  BUSY falls.

@@ -38,8 +38,10 @@ axis.axvline(25, color="k", linestyle=":")
 axis.axvline(75, color="k", linestyle=":", label="threshold_spread window, 25 to 75 mV")
 axis.set_xlabel("threshold (mV)")
 axis.set_ylabel("samples")
-axis.set_title(f"offset bench at ss_cold (ss, 1.62 V, 0 C), mismatch, extracted leaves; {missing} runs gave no figure",
-               fontsize=9)
+title = "offset bench at ss_cold (ss, 1.62 V, 0 C), mismatch, extracted leaves"
+if missing:
+    title += f", {missing} runs without a figure"
+axis.set_title(title, fontsize=9)
 axis.legend(fontsize=7)
 axis.grid(alpha=0.3)
 figure.tight_layout()
