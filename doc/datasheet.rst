@@ -171,18 +171,173 @@ Step response
 
 The whole cell with its controller clears a 300 mV step in 4 frames each way
 at every corner and both supply ends. The real-number model in ``model/``,
-fed with the block figures of the same corner, gives the same counts.
+fed with the block figures of the same corner, gives the same counts. The
+plot is drawn by ``doc/plots/step.py`` from the model bench at tt in CI's
+run (the cell bench on the extracted leaves, and the model).
+
+Drift and thresholds
+--------------------
 
 .. image:: plots/drift.png
    :alt: Both bounds over a 1.1 s hold at ff_hot
 
+A held bound drifts by 1.3 mV at most over 1.1 s at ff_hot, because the
+inner switch's n+ and p+ drains on the bound leak about equally at 70 C.
+The plot is drawn by ``doc/plots/drift.py`` from the hold bench at ff_hot
+in CI's run (extracted leaves).
+
 .. image:: plots/thresholds.png
    :alt: Threshold histogram of the 200-sample run at ss_cold
+
+The plot is drawn by ``doc/plots/thresholds.py`` from ``make offset-200``
+(``runs/offset_200.csv``, extracted leaves). The layout picture at the top
+is drawn by ``doc/plots/pixel_layout.py`` from the pixel's GDS; the pixel
+measures 89.5 um by 47.5 um.
 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below is from CI's ``signoff run`` on a clean clone of this
+version (``make check``), except where the last column names another run.
+"All three" means tt, ss_cold and ff_hot. The threshold spread of the
+200-sample run outside CI is in ``runs/offset_200.txt``: mean +/- 3 sigma
+from 32.6 to 64.1 mV, with sigmas of 4.15 mV (max comparator) and 4.39 mV
+(min comparator), on the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - Row
+     - Limit
+     - Result
+     - Corners
+     - From
+   * - alpha, 300 mV difference, both signs
+     - 0.36 to 0.44
+     - 0.393 to 0.404
+     - all three
+     - extracted leaves
+   * - Bound drift over a 1.1 s hold
+     - 12 mV at most
+     - 1.27 mV
+     - ff_hot
+     - extracted leaves
+   * - C1 error 8 us after the buffer turns on, 500 mV span
+     - 2 mV at most
+     - 0.002 mV
+     - ss_cold
+     - extracted leaves
+   * - Follower current while pulsed on
+     - 1 uA at most
+     - 0.806 to 0.817 uA
+     - all three
+     - extracted leaves
+   * - Comparator threshold, no mismatch
+     - 40 to 60 mV
+     - 44.7 to 58.8 mV
+     - all three
+     - extracted leaves
+   * - Comparator threshold, no mismatch
+     - 40 to 60 mV
+     - 44.8 to 58.3 mV
+     - all three
+     - extracted pixel
+   * - Threshold mean +/- 3 sigma, 30 samples
+     - 25 to 75 mV
+     - 33.1 to 63.3 mV
+     - ss_cold
+     - extracted leaves
+   * - False flags in 20 steady frames, whole cell
+     - 0
+     - 0
+     - all three, 1.62 and 1.98 V
+     - extracted leaves, controller RTL
+   * - Frames to clear a 300 mV step up / down
+     - 1 to 10
+     - 4 / 4
+     - all three, 1.62 and 1.98 V
+     - extracted leaves, controller RTL
+   * - Up and down clearing counts (stretch)
+     - 1 frame at most
+     - 0
+     - all three
+     - extracted leaves
+   * - Energy a frame, 15 / 30 fps
+     - 40 pJ at most
+     - 39.2 / 28.9 pJ
+     - tt
+     - extracted leaves
+   * - Model against transistors, frames to clear
+     - 1 frame at most
+     - 0
+     - all three
+     - model and extracted leaves
+   * - False-hot rate, 15 fps, 30 samples (stretch)
+     - 1e-4 at most
+     - 0
+     - ss_cold, ff_hot
+     - model
+   * - Controller bench failures around the model
+     - 0
+     - 0
+     - none (RTL)
+     - RTL
+   * - Controller outputs unknown after reset
+     - 0
+     - 0
+     - none (RTL)
+     - RTL
+   * - Controller setup and hold slack, 5 % derate
+     - 0 ns at least
+     - 0.113 ns
+     - ss and ff Liberty
+     - routed layout
+   * - Controller routing and antenna violations
+     - 0
+     - 0
+     - none
+     - routed layout
+   * - Dark frame, PD at the read, 15 fps
+     - 0.5 V at least
+     - 0.522 V
+     - ff_hot
+     - extracted frontend
+   * - Drift with one junction's current 10 % off
+     - 12 mV at most
+     - 7.5 mV
+     - ff_hot
+     - extracted leaves
+   * - Update injection beyond alpha times the distance
+     - within 1 mV
+     - -0.88 to -0.09 mV
+     - all three
+     - extracted leaves
+   * - Update injection beyond alpha times the distance
+     - within 1 mV
+     - -0.94 to -0.11 mV
+     - all three
+     - extracted pixel
+   * - Step seen at V_P in the whole-cell bench
+     - 290 to 310 mV
+     - 299.6 to 301.0 mV
+     - all three
+     - extracted leaves
+   * - Threshold with the bounds near the bottom and top of the window
+     - 40 to 60 mV
+     - 44.4 to 59.8 mV
+     - all three
+     - extracted leaves
+   * - Threshold hysteresis
+     - 2 mV at most
+     - 0.06 to 0.44 mV
+     - all three
+     - extracted leaves
+   * - Decision from idle, 5 mV past either threshold
+     - 500 ns at most
+     - 287 to 318 ns
+     - all three
+     - extracted leaves
 
 Known limitations
 -----------------

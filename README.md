@@ -29,101 +29,81 @@ describes.
 
 ## Results
 
-The figures below are from CI's `signoff run` on a clean clone of the
-version before the pixel layout, at the corners that each row names (tt:
-1.8 V and 27 C; ss_cold: ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V,
-70 C, passives low). The three leaves are drawn, and every figure is from
-their extracted layouts. In that run the wires between the leaves were still
-estimated loads. No figure comes from a model.
+The figures below are from CI's `signoff run` on a clean clone of this
+version, at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
+ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives low).
+The three leaves and the whole pixel are drawn. Every transistor figure of
+`signoff/begzone.toml` is from the extracted leaves, with the wire loads
+between them read from the pixel's extraction; the pixel's own
+configuration extracts it whole. The model row compares the real-number
+model with those transistors, and the false-hot rate is the model's. All
+five configurations end SIGNOFF PASS, and all four planted faults are caught.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the
+timing and the whole table.
 
-| Row | Limit | Result | Status |
+![Frames around a 300 mV step, transistors and model](doc/plots/step.png)
+
+| Row | Limit | Result | From |
 |---|---|---|---|
-| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.389 to 0.407 over the three corners | met |
-| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.32 mV (VMAX near the top, VMIN near the bottom) | met |
-| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | met |
-| Follower current while on | 1 uA at most | 0.806 to 0.817 uA | met |
-| Comparator threshold, no mismatch | 40 to 60 mV | 45.0 to 58.9 mV over the three corners, both comparators | met |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 33.1 to 62.9 mV over both comparators | met |
-| Whole cell at tt: false flags in 20 steady frames | 0 | 0 | met |
-| Whole cell at tt: frames flagged after a 300 mV step up / down | 1 to 10 | 4 / 4 | met |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags and 4 frames to clear each way, at all six | met |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 at the three corners | met |
-| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.1 pJ and 28.5 pJ | met |
-| Model against transistors, frames to clear | 1 frame at most | the model is built, its model bench is not | open |
-| Controller bench around the model, failures | 0 | 0 | met |
-| Controller outputs unknown after reset | 0 | 0 | met |
-| Controller after place and route: worst setup and hold slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | met |
-| Controller after place and route: routing and antenna violations | 0 | 0 | met |
+| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.393 to 0.404 | extracted leaves |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.27 mV | extracted leaves |
+| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | extracted leaves |
+| Follower current while on | 1 uA at most | 0.806 to 0.817 uA | extracted leaves |
+| Comparator threshold, no mismatch | 40 to 60 mV | 44.7 to 58.8 mV; 44.8 to 58.3 mV on the extracted pixel | extracted leaves, extracted pixel |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 33.1 to 63.3 mV | extracted leaves |
+| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 | extracted leaves, controller RTL |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six | extracted leaves, controller RTL |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 | extracted leaves |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.2 and 28.9 pJ | extracted leaves |
+| Model against transistors, frames to clear | 1 frame at most | 0 at every corner (4 and 4 frames both) | model, extracted leaves |
+| False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample | model |
+| Controller bench around the model, failures | 0 | 0 | RTL |
+| Controller outputs unknown after reset | 0 | 0 | RTL |
+| Controller slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | routed layout |
+| Controller routing and antenna violations | 0 | 0 | routed layout |
 
 The project adds rows of its own from its design review:
 
-| Row | Limit | Result | Status |
+| Row | Limit | Result | From |
 |---|---|---|---|
-| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | met |
-| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.6 mV | met |
-| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.79 to -0.06 mV over the three corners | met |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.8 to 301.1 mV at every corner | met |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.2 to 59.7 mV over corners, levels and directions (59.7 mV for the min comparator at ff_hot with the bounds near the bottom) | met |
-| Threshold hysteresis, set less release threshold | 2 mV at most | 0.08 to 0.41 mV | met |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | 286 to 317 ns | met |
+| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | extracted frontend |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.5 mV | extracted leaves |
+| Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.88 to -0.09 mV; -0.94 to -0.11 mV on the extracted pixel | extracted leaves, extracted pixel |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | extracted leaves |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.4 to 59.8 mV (59.8 mV for the min comparator at ff_hot with the bounds near the bottom) | extracted leaves |
+| Threshold hysteresis, set less release threshold | 2 mV at most | 0.06 to 0.44 mV | extracted leaves |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 287 to 318 ns | extracted leaves |
 
-The controller is placed and routed by the kit's stock OpenROAD flow for
-sky130hd in about 2 minutes of one core, on a 67 um square die. The flow bench
-times the routed controller at ss, 1.60 V, -40 C (slower than ss at 100 C in
-this library) and ff, 1.95 V, -40 C, and reads the router's and the antenna
-checker's reports. Its two rows above are from `signoff sim` of that bench on
-this version, not yet from a CI run.
+In that CI run `make check` took 1774 s of wall time on 8 cores: 1212 s in
+the specification's benches of `signoff/begzone.toml`, 181 s in its four
+planted faults and about 4 minutes in the four drawn configurations.
 
-| Flow figure | Slow corner | Fast corner |
+The planted faults, each a patch under `tests/faults/` that `signoff`
+applies to a copy:
+
+| Fault | Kind | Caught by |
 |---|---|---|
-| Worst setup slack | 100.01 ns | 99.99 ns |
-| Worst hold slack | 0.609 ns | 0.113 ns |
+| `pair_finger_off`: one INN finger of the pair with its gate on VSS | circuit and layout | threshold_mean |
+| `update_beside_bound`: UPDATE run beside BOUND in the memory's layout | layout | alpha_injection |
+| `plain_inner_drain`: the inner switch's p+ drain at the generator's size | circuit and layout, moves the model's drift | hold_drift |
+| `reserved_hot_speed`: HOT_SPEED code 3 decoded as the fastest rate | logic | logic_failures |
 
-The worst setup slack belongs to the 100 ns bound on RESET_N. The register
-and port paths have about 395 ns to spare at 2 MHz.
+Runs recorded outside CI:
 
-Two planted faults are caught: one INN finger of the pair turned off (the
-threshold falls under 40 mV) and UPDATE run beside BOUND in the memory's
-layout (the update injection leaves its 1 mV window). A third, the reserved
-HOT_SPEED code 3 decoded as the fastest rate, gives 360 failures in the
-logic bench when its patch is applied to a copy by hand. No CI run has
-checked it yet. The configurations of
-the three drawn leaves (`signoff/frontend.toml`, `signoff/sc_memory.toml`,
-`signoff/comparator.toml`) end SIGNOFF PASS: zero DRC errors, an LVS match
-and their locked rows met on the extracted leaf.
+- `make offset-200` (`runs/offset_200.txt`, each sample in
+  `runs/offset_200.csv`): 200 mismatch samples at ss_cold on the extracted
+  leaves. The max comparator's threshold has a mean of 45.1 mV and a sigma
+  of 4.15 mV, the min comparator's 50.9 mV and 4.39 mV, so mean +/- 3 sigma
+  spans 32.6 to 64.1 mV. All 400 runs gave a figure.
+- `make crossed` (`runs/crossed.txt`): the leaves' shortest benches at ss,
+  1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff, 1.98 V, 70 C with
+  passives high. Every row holds there except the update injection of a
+  bound written above the sample at the first, -1.13 mV against 1 mV,
+  which stands on `signoff/pending`.
 
-The comparator decides once a frame from an idle state that it reaches only
-after milliseconds, so the offset bench idles a whole 30 fps frame between
-decisions and takes about a minute of one core a run. A whole-cell run of
-68 frames takes about 4 minutes of one core. `make crossed` runs the leaves'
-shortest benches at three crossed corners and writes `runs/crossed.txt`:
-every row holds there except the max comparator's hysteresis at ff, 1.62 V
-and 70 C (2.3 mV, schematic comparator), which stands on `signoff/pending`.
-In the CI run on a clean clone of that version, `make check` took 1603 s of
-wall time on 8 cores, most of it in the offset runs of the threshold rows.
-
-The whole pixel is drawn as well, by `layout/begzone_pixel.tcl` from the
-leaves' GDS (89.5 um by 47.5 um, pictured in `doc/plots/pixel_layout.png`).
-The two memories share one VSS rail, the min memory mirrored below it, and
-the comparators sit to their right, mirrored in the same way. Each bound runs
-on metal4 down its memory's right edge into the channel between the memories
-and the comparators, and reaches metal2 only beside its comparator's input,
-between VSS shields. The control lines enter from the left edge between VSS
-shields of their own. The pixel's wiring adds under 0.02 fF from COMPARE,
-SAMPLE or either UPDATE onto a bound, against 0.05 fF from UPDATE within the
-memory itself. The wire loads between the leaves in `spice/begzone_pixel.spice`,
-which the models configuration simulates, are read from the pixel's
-extraction. The pixel's own configuration `signoff/begzone_pixel.toml`
-extracts it whole and ends SIGNOFF PASS:
-
-| Row | Limit | Result on the extracted pixel |
-|---|---|---|
-| DRC, LVS | no error, a match | no error, 176 devices and 16 ports match |
-| Comparator threshold, no mismatch | 40 to 60 mV | 44.6 to 58.7 mV over the three corners, both comparators |
-| Bound move at an update with C1 equal to C2, beyond alpha times its distance to the sampled V_P | within 1 mV | -0.94 to -0.11 mV over the three corners |
-
-Everything that is not met or not built yet stands in `signoff/pending` with
-its reason.
+The known weak points are listed in the datasheet and, with their causes,
+in `doc/design_notes.rst`. Everything that is not met stands in
+`signoff/pending` with its reason.
 
 ## Commands
 
@@ -157,8 +137,10 @@ synthesis check, the controller's flow, the tcltest tests and the dark-frame
 run, and then `signoff run` on each configuration in `signoff/`. `make plots`
 draws the datasheet's plots.
 `make offset-200` records the 200-sample threshold run in
-`runs/offset_200.txt` (about 8 CPU-hours), and `make crossed` the crossed
-corners in `runs/crossed.txt`; CI runs neither.
+`runs/offset_200.txt` and `runs/offset_200.csv` (about 6 CPU-hours), and
+`make crossed` the crossed corners in `runs/crossed.txt`; CI runs neither.
+`make plots` needs matplotlib in `python3` (`python3 -m pip install
+matplotlib`) for every plot but the layout picture.
 
 ## Model
 
@@ -170,6 +152,17 @@ comparator decides as COMPARE rises, against its release threshold when its
 Q is 1 and its set threshold otherwise. The max comparator flags when V_P
 less VMAX exceeds its threshold, and the min comparator when VMIN less V_P
 does.
+
+The model bench (`benches/model.tcl`) feeds it at each corner from short
+block runs of the same extracted leaves: `benches/memory.sp` for alpha, the
+update injection and the held bound's drift rate, and the frame bench
+`benches/offset.sp` for both thresholds of each comparator. It then runs
+the whole-cell bench and the model's step of the same size and prints
+`clear_error`, the larger difference of their counts. The false-hot bench
+(`benches/falsehot.tcl`) does the same for one mismatch sample a run, with
+thresholds from the two-comparator deck `benches/threshold.sp` and noise
+on V_P estimated by `benches/noise.sp` from `.noise`, and runs the model's
+steady stimulus over 10,000 frames at 15 fps.
 
 You can give any parameter as a plusarg (`+alpha_max=0.38`) or in a file of
 `name = value` lines named by `+parameters=FILE`, with `#` comments. A
@@ -188,10 +181,13 @@ With make, pass them in `MODEL_ARGS`.
 | `seed` | | 1 | seed of that noise |
 | `fps` | 1/s | 30 | frame rate |
 | `hot_speed`, `cold_speed` | | 0, 2 | HOT_SPEED and COLD_SPEED codes (n_H = 1, n_C = 16) |
+| `step_mv` | mV | 300 | size of the step stimulus's steps |
+| `steady_frames` | | 10000 | steady frames of the steady stimulus, after 12 learning frames |
 
-The defaults are the measured figures of the results above. The hold bench
-gives the drift as a magnitude, so both bounds drift toward the middle of
-the band, which narrows it. With these defaults the model clears the
+The defaults are round figures near the measured ones, and the model and
+false-hot benches replace them with the figures of their own block runs.
+The default drifts carry both bounds toward the middle of the band, which
+narrows it. With these defaults the model clears the
 300 mV step in 4 frames each way, raises no flag on the 1 mV a frame ramp,
 and flags each pulse after the first for 3 frames.
 
@@ -222,7 +218,7 @@ stands in `signoff/pending` with its reason.
 | `xschem/` | leaf schematics: `frontend`, `sc_memory`, `comparator` |
 | `layout/` | Magic scripts that draw the leaves and the pixel |
 | `spice/` | pixel top `begzone_pixel`, bench photodiode and bias |
-| `benches/` | ngspice benches, the logic and flow benches and the frame measurements `frames.tcl` and `clearing.tcl` |
+| `benches/` | ngspice benches and block decks, the model, false-hot, logic and flow benches, and the frame measurements `frames.tcl` and `clearing.tcl` |
 | `rtl/` | controller and its d_cosim wrapper |
 | `model/` | real-number pixel model, its parameters and its frame-table testbench |
 | `flow/` | flow configuration, constraints and timing script of the controller |
@@ -230,4 +226,4 @@ stands in `signoff/pending` with its reason.
 | `signoff/` | configuration, locked limits and the pending list |
 | `tests/` | tcltest tests, their cases and the planted faults |
 | `runs/` | recorded runs outside CI |
-| `doc/` | design review, design notes, plots and their scripts |
+| `doc/` | datasheet, design review, design notes, plots and their scripts |
