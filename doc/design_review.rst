@@ -5,8 +5,8 @@ The plan was read against the specification before any design work, and the
 cases below were worked by hand from the plan and the kit's model cards. A
 second reading of the plan added cases S1 to S4. Each case that held is listed
 with its severity, the fix or the reason for none, and the test or run that
-covers it. Where a run is named, it is the schematic, and the figure quoted is
-from that run on the schematic, not from an extracted layout.
+covers it. A figure quoted below names its run and whether it comes from the
+schematic or an extracted layout.
 
 First review
 ------------
@@ -151,8 +151,8 @@ Second review
      - The offset bench takes the bound level as a condition.
      - The project's row ``threshold_window`` runs the offset bench with the
        bounds near the bottom and the top of the window in both directions at
-       every corner, and ``threshold_mean`` covers the middle (45.7 to
-       57.2 mV over all three levels on the schematic).
+       every corner, and ``threshold_mean`` covers the middle (44.4 to
+       59.8 mV over all three levels, extracted leaves, CI's run).
        The cell rows at 1.62 V and 1.98 V show that every flag clears.
    * - S4
      - A clearing count that stops at the first cold frame passes a flag that
@@ -168,8 +168,8 @@ Review of the first cut
 
 The first cut was read as netlists and run at the comparator level and in
 the whole-cell bench (cases F1 to F4). The revised plan was then read again
-(cases G1 to G4). The runs named below are on the schematic comparator with
-the extracted frontend and memory, unless a row says otherwise.
+(cases G1 to G4). The runs named below are on the extracted leaves, unless a
+row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -241,12 +241,15 @@ the extracted frontend and memory, unless a row says otherwise.
      - The pixel's configuration first judged a row that its wiring cannot
        move.
      - Serious
-     - The pixel's locked row is ``threshold_mean`` on the extracted pixel.
-     - Not built yet. The pixel layout stands on ``signoff/pending``.
+     - The pixel's locked row is ``threshold_mean`` on the extracted pixel,
+       and the bounds are routed away from UPDATE, SAMPLE and COMPARE.
+     - ``signoff/begzone_pixel.toml``: 44.8 to 58.3 mV on the extracted
+       pixel, and update injection from -0.94 to -0.11 mV (CI's run).
    * - G4
      - A search that restarts the transient for each point would cost
        about 200 s a run.
      - Moderate
      - The search stays within one transient and sets each frame's level
-       with ``alter``.
-     - CI's wall time in the README.
+       with ``alter``. The set and release searches interleave, so a run
+       takes 17 to 22 frames, about 50 s alone.
+     - CI's wall time in the README (1774 s for ``make check``).
