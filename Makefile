@@ -33,7 +33,7 @@ build/lvs/begzone_pixel.spice: spice/begzone_pixel.spice
 # Draw the leaf layouts, then the pixel from the leaves' GDS
 # The GDS is removed first and looked for after, because Magic exits 0 even when a script stops.
 layout: $(LAYOUTS:%=build/layout/%.gds)
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@command -v magic >/dev/null || { echo "make: magic is not on PATH" >&2; exit 1; }
 	@test -f $(MAGICRC) || { echo "make: no magicrc at $(MAGICRC); set PDK_ROOT" >&2; exit 1; }
 	@mkdir -p $(@D)

@@ -5,48 +5,9 @@
 # right, mirrored about the same line.
 set output build/layout/begzone_pixel.gds
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc hline {layer y x1 x2 {w 0.2}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-proc vline {layer x y1 y2 {w 0.2}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square m2 $x $y 0.37
-    square m3 $x $y 0.5
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square m3 $x $y 0.5
-    square m4 $x $y 0.5
-    square via3 $x $y 0.32
-}
-
-proc pin {name layer x1 y1 x2 y2 {port 1}} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    if {$port} {port make}
-}
+source [file join [file dirname [info script]] draw.tcl]
+set wire_width 0.2
+set pins_painted 1
 
 # Place a leaf with its origin at x y, upright or upside down
 proc place {cell x y {orient 0}} {

@@ -2,47 +2,7 @@
 
 # Coordinates are in um. Devices come from the kit's generators, turned so
 # that source and drain face up and down and the gate contact faces left.
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc hline {layer y x1 x2 {w 0.14}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
-}
-
-proc vline {layer x y1 y2 {w 0.14}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.32
-    square m2 $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square m2 $x $y 0.37
-    square m3 $x $y 0.5
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square m3 $x $y 0.5
-    square m4 $x $y 0.5
-    square via3 $x $y 0.32
-}
-
-proc pin {name layer x1 y1 x2 y2 {port 1}} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    if {$port} {port make}
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Place a generated device with its channel centre at (x, y)
 proc device {kind l x y} {
