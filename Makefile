@@ -170,7 +170,7 @@ crossed: tools netlists layout
 	@cat runs/crossed.txt
 
 # Sign off, then print what stays open
-signoff: tools netlists rtl layout flow
+signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
@@ -190,7 +190,9 @@ plots: build/layout/begzone_pixel.gds
 	python3 doc/plots/thresholds.py
 
 # Everything that CI runs
-check: tools netlists rtl layout tb-reset tb-frame logic model synth-check flow test dark signoff
+# The flow and the dark frame run inside signoff, as the flow and dark benches,
+# alongside the other benches.
+check: tools netlists rtl layout tb-reset tb-frame logic model synth-check test signoff
 
 clean:
 	rm -rf build

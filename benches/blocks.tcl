@@ -87,6 +87,31 @@ proc blocks::simulate {bench label parameters names} {
     return [figures [slurp $log] $names]
 }
 
+# Run several bench decks at once and give their figures in order
+# The runs of one command bench go side by side, so that its longest run
+# sets its time rather than their sum.
+proc blocks::simulate_together {runs} {
+    set work $::env(SIGNOFF_DIR)
+    set script {status=0; pids=""}
+    foreach run $runs {
+        lassign $run bench label parameters
+        set deck [deck $bench [file join $work $label.sp] $parameters]
+        set log [file join $work $label.log]
+        puts "blocks: running $label ([file tail $bench])"
+        append script "; ngspice -b '$deck' > '$log' 2>&1 & pids=\"\$pids \$!\""
+    }
+    append script {; for pid in $pids; do wait $pid || status=1; done; exit $status}
+    if {[catch {exec sh -c $script} message]} {
+        error "blocks: a run failed (see the logs in $work)\n$message"
+    }
+    set results {}
+    foreach run $runs {
+        lassign $run bench label parameters names
+        lappend results [figures [slurp [file join $work $label.log]] $names]
+    }
+    return $results
+}
+
 # Run the real-number model and give its log
 proc blocks::model {label parameters arguments} {
     variable root

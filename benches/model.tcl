@@ -42,11 +42,13 @@ proc model::main {} {
     # measure the blocks at the corner
     set memory [blocks::simulate benches/memory.sp memory {level 0.95} \
         {alpha injection_mv drift_mv_per_s}]
-    set max [blocks::simulate benches/offset.sp offset_max {direction 1} {set_mv release_mv}]
-    set min [blocks::simulate benches/offset.sp offset_min {direction -1} {set_mv release_mv}]
 
-    # run the transistor step
-    blocks::simulate benches/cell.sp cell {} {}
+    # run both thresholds and the transistor step side by side
+    lassign [blocks::simulate_together {
+        {benches/offset.sp offset_max {direction 1} {set_mv release_mv}}
+        {benches/offset.sp offset_min {direction -1} {set_mv release_mv}}
+        {benches/cell.sp cell {} {}}
+    }] max min
     set transistors [frames::figures [frames::read_log [file join $::env(SIGNOFF_DIR) cell.log]]]
     set steps [dict get $transistors step_mv]
     set step_mv [expr {([lindex $steps 0] + [lindex $steps 1]) / 2.0}]

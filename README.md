@@ -133,8 +133,9 @@ Build everything and run every check that CI runs:
 
 `make check` netlists the schematics, draws the leaves and the pixel, builds
 the controller, runs the Icarus tests, the logic bench, the model, the
-synthesis check, the controller's flow, the tcltest tests and the dark-frame
-run, and then `signoff run` on each configuration in `signoff/`. `make plots`
+synthesis check and the tcltest tests, and then `signoff run` on each
+configuration in `signoff/`, whose flow and dark benches run the
+controller's flow and the dark frame. `make plots`
 draws the datasheet's plots.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` and `runs/offset_200.csv` (about 6 CPU-hours), and
