@@ -252,4 +252,4 @@ row says otherwise.
      - The search stays within one transient and sets each frame's level
        with ``alter``. The set and release searches interleave, so a run
        takes 17 to 22 frames, about 50 s alone.
-     - CI's wall time in the README (1774 s for ``make check``).
+     - CI's wall time in the README (1725 s for ``make check``).

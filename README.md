@@ -74,9 +74,12 @@ The project adds rows of its own from its design review:
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.06 to 0.44 mV | extracted leaves |
 | Decision from idle, 5 mV past either threshold | 500 ns at most | 287 to 318 ns | extracted leaves |
 
-In that CI run `make check` took 1774 s of wall time on 8 cores: 1212 s in
-the specification's benches of `signoff/begzone.toml`, 181 s in its four
-planted faults and about 4 minutes in the four drawn configurations.
+In the CI run of this version `make check` took 1725 s of wall time on
+8 cores: 1222 s in the specification's benches of `signoff/begzone.toml`,
+194 s in its four planted faults and about 4 minutes in the four drawn
+configurations. Two earlier runs of the same benches took 1774 s and
+1957 s, before the flow and the dark frame moved inside `signoff run` and
+the model bench ran its long runs side by side.
 
 The planted faults, each a patch under `tests/faults/` that `signoff`
 applies to a copy:
