@@ -65,8 +65,9 @@ Thresholds of the block deck
    two-comparator block deck, which feeds V_P through 40 kohm onto 400 fF
    and the bound through 1 Gohm onto 300 fF, so that it costs about 12 s
    a sample. Without mismatch at ff_hot it reads 49.7 mV for the max
-   comparator and 60.4 mV for the min comparator, against 54.1 and 58.4 mV
-   from the frame bench on the pixel (``signoff sim``, extracted leaves).
+   comparator and 60.4 mV for the min comparator (a scratch run of the deck),
+   against 54.1 and 58.8 mV from the frame bench in CI's run (extracted
+   leaves).
    The model bench, whose counts are compared with the transistors', takes
    its thresholds from the frame bench.
 
@@ -304,7 +305,16 @@ Search time
    Fix: the two searches interleave, each frame testing whichever threshold
    the present state of Q allows, and four writing frames suffice once the
    level correction above is in place. A run takes 17 to 22 frames, about
-   50 s alone.
+   50 s alone (``signoff sim`` at tt, extracted leaves).
+
+CI over 30 minutes
+   Cause: one clean-clone run of ``make check`` took 1957 s. The flow and
+   the dark frame ran one after the other before ``signoff run``, while
+   most cores were idle, and then again inside it as benches, and the model
+   bench ran its two frame-bench runs and its whole-cell run in turn.
+   Fix: ``make check`` leaves the flow and the dark frame to their benches
+   inside ``signoff run``, and the model bench runs those three simulations
+   side by side. The next clean-clone run took 1725 s.
 
 Time step during a decision
    Cause: the two-comparator block deck (``benches/threshold.sp``) at
