@@ -310,8 +310,9 @@ Search time
 CI over 30 minutes
    Cause: one clean-clone run of ``make check`` took 1957 s. The flow and
    the dark frame ran one after the other before ``signoff run``, while
-   most cores were idle, and then again inside it as benches, and the model
-   bench ran its two frame-bench runs and its whole-cell run in turn.
+   most cores were idle, the dark frame then ran again as the dark bench,
+   and the model bench ran its two frame-bench runs and its whole-cell run
+   in turn.
    Fix: ``make check`` leaves the flow and the dark frame to their benches
    inside ``signoff run``, and the model bench runs those three simulations
    side by side. The next clean-clone run took 1725 s.
