@@ -105,6 +105,49 @@ package begzone_model_parameters;
     return number;
   endfunction
 
+  // Check every plusarg on the vvp command line
+  // Icarus gives no way to list the plusargs, so the arguments are read from
+  // /proc/self/cmdline, where each one ends in a NUL byte. Without /proc the
+  // names go unchecked, and a warning says so.
+  bit plusargs_checked = 1'b0;
+
+  function automatic void check_plusargs();
+    int stream;
+    int character;
+    int split;
+    string argument;
+    string name;
+
+    if (plusargs_checked)
+      return;
+    plusargs_checked = 1'b1;
+    stream = $fopen("/proc/self/cmdline", "r");
+    if (stream == 0) begin
+      $warning("model: no /proc/self/cmdline, so plusarg names are not checked");
+      return;
+    end
+
+    argument = "";
+    for (character = $fgetc(stream); character != -1; character = $fgetc(stream)) begin
+      if (character != 0) begin
+        argument = $sformatf("%s%c", argument, character);
+        continue;
+      end
+      if (argument.len() > 0 && argument[0] == "+") begin
+        for (split = 1; split < argument.len(); split++)
+          if (argument[split] == "=")
+            break;
+        if (split == 1 || split >= argument.len())
+          $fatal(1, "model: garbled plusarg %s", argument);
+        name = argument.substr(1, split - 1);
+        if (position(name) < 0 && name != "parameters" && name != "stimulus")
+          $fatal(1, "model: unknown plusarg %s", argument);
+      end
+      argument = "";
+    end
+    $fclose(stream);
+  endfunction
+
   // Give a parameter's value
   // A plusarg +NAME=VALUE wins over the file named by +parameters=FILE,
   // which wins over the default.
@@ -113,6 +156,7 @@ package begzone_model_parameters;
     string text;
     real number;
 
+    check_plusargs();
     if (position(name) < 0)
       $fatal(1, "model: unknown parameter %s", name);
     number = default_value(position(name));

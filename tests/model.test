@@ -180,5 +180,29 @@ test bad-stimulus "an unknown stimulus fails" -body {
     list [catch {run_model +stimulus=flash} message] [string match "*no stimulus named flash*" $message]
 } -result {1 1}
 
+# Plusarg names
+# The short file holds steady_frames, and every other parameter is given
+# at its default on the command line.
+test plusarg-known "every known plusarg runs" -body {
+    set log [run_model +stimulus=steady +parameters=[file join $root tests cases model_short.txt] \
+        +alpha_max=0.4 +alpha_min=0.4 +injection_max_mv=-0.4 +injection_min_mv=-0.4 \
+        +drift_max_mv_per_s=-1.2 +drift_min_mv_per_s=1.2 +set_max_mv=50 +release_max_mv=49.8 \
+        +set_min_mv=50 +release_min_mv=49.8 +noise_mv=0 +seed=1 +fps=30 +hot_speed=0 \
+        +cold_speed=2 +step_mv=300]
+    regexp -line {^model: 13 frames$} $log
+} -result 1
+
+test plusarg-unknown "a misspelled plusarg fails" -body {
+    list [catch {run_model +stimulus=step +alpha_maximum=0.38} message] \
+        [string match "*unknown plusarg +alpha_maximum=0.38*" $message]
+} -result {1 1}
+
+test plusarg-garbled "a plusarg with no value or no name fails" -body {
+    lmap argument {+alpha_max +=1} {
+        list [catch {run_model +stimulus=step $argument} message] \
+            [string match "*garbled plusarg $argument*" $message]
+    }
+} -result {{1 1} {1 1}}
+
 file delete -force $image
 cleanupTests

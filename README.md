@@ -169,10 +169,14 @@ on V_P estimated by `benches/noise.sp` from `.noise`, and runs the model's
 steady stimulus over 10,000 frames at 15 fps.
 
 You can give any parameter as a plusarg (`+alpha_max=0.38`) or in a file of
-`name = value` lines named by `+parameters=FILE`, with `#` comments. A
-plusarg wins over the file, and the first plusarg of a name wins over later
-ones. An unknown name, a garbled value or a missing file stops the run.
-With make, pass them in `MODEL_ARGS`.
+`name = value` lines named by `+parameters=FILE`, with `#` comments. With
+make, pass them in `MODEL_ARGS`. A plusarg wins over the file, and the first
+plusarg of a name wins over later ones. Besides the parameters, the model
+takes only `+parameters` and `+stimulus`. An unknown name, in the file or in
+a plusarg, stops the run, and so does a garbled line, plusarg or value, or a
+missing file. Because Icarus cannot list its plusargs, the model reads them
+from `/proc/self/cmdline`. On a system without `/proc` it warns that the
+plusarg names are not checked.
 
 | Parameter | Unit | Default | Meaning |
 |---|---|---|---|
