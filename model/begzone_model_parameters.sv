@@ -108,7 +108,7 @@ package begzone_model_parameters;
   // Check every plusarg on the vvp command line
   // Icarus gives no way to list the plusargs, so the arguments are read from
   // /proc/self/cmdline, where each one ends in a NUL byte. Without /proc the
-  // names go unchecked, and a warning says so.
+  // run stops, because the names could not be checked.
   bit plusargs_checked = 1'b0;
 
   function automatic void check_plusargs();
@@ -123,8 +123,7 @@ package begzone_model_parameters;
     plusargs_checked = 1'b1;
     stream = $fopen("/proc/self/cmdline", "r");
     if (stream == 0) begin
-      $warning("model: no /proc/self/cmdline, so plusarg names are not checked");
-      return;
+      $fatal(1, "model: no /proc/self/cmdline, so the plusarg names cannot be checked");
     end
 
     argument = "";

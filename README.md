@@ -175,8 +175,7 @@ plusarg of a name wins over later ones. Besides the parameters, the model
 takes only `+parameters` and `+stimulus`. An unknown name, in the file or in
 a plusarg, stops the run, and so does a garbled line, plusarg or value, or a
 missing file. Because Icarus cannot list its plusargs, the model reads them
-from `/proc/self/cmdline`. On a system without `/proc` it warns that the
-plusarg names are not checked.
+from `/proc/self/cmdline`, and on a system without `/proc` it stops.
 
 | Parameter | Unit | Default | Meaning |
 |---|---|---|---|
