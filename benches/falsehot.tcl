@@ -24,6 +24,21 @@ proc falsehot::false_hot_rate {table} {
     return [list [expr {double($flagged) / $steady}] $flagged $steady]
 }
 
+# Larger set less release threshold of the two comparators, magnitude
+proc falsehot::worst_hysteresis {thresholds} {
+    set worst 0.0
+    foreach side {max min} {
+        foreach name [list set_${side}_mv release_${side}_mv] {
+            if {![dict exists $thresholds $name] || [catch {expr {double([dict get $thresholds $name])}}]} {
+                error "falsehot: no number for $name"
+            }
+        }
+        set difference [expr {abs([dict get $thresholds set_${side}_mv] - [dict get $thresholds release_${side}_mv])}]
+        set worst [expr {max($worst, $difference)}]
+    }
+    return $worst
+}
+
 proc falsehot::main {} {
     foreach name {SIGNOFF_FPS} {
         if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
@@ -38,6 +53,7 @@ proc falsehot::main {} {
     # measure this sample's blocks
     set thresholds [blocks::simulate benches/threshold.sp threshold {level 0.95} \
         {set_max_mv release_max_mv set_min_mv release_min_mv}]
+    set hysteresis [worst_hysteresis $thresholds]
     set memory [blocks::simulate benches/memory.sp memory {level 0.95} \
         {alpha injection_mv drift_mv_per_s}]
     set noise [blocks::simulate benches/noise.sp noise {level 0.35} {noise_mv}]
@@ -63,6 +79,7 @@ proc falsehot::main {} {
         puts "$name = $value"
     }
     puts "falsehot: noise_mv is an estimate from .noise, since ngspice has no periodic noise analysis"
+    puts "hysteresis_mv = $hysteresis"
     puts "flagged_frames = $flagged"
     puts "rate = $rate"
 }

@@ -37,13 +37,19 @@ cbound_min BOUND_MIN 0 300f
 vcompare COMPARE_IN 0 pulse(0 {vdd} 9u 1n 1n 1u {frame_time})
 xdrive_compare COMPARE_IN 0 0 DRIVE DRIVE COMPARE sky130_fd_sc_hd__buf_2
 
-* Bound the time step around each decision. A 20 MHz current into a bench
-* capacitor keeps steps under about 2.5 ns from 8.9 to 9.8 us of each frame.
-* Thresholds at 20 and 50 MHz agree, while 5 MHz moved them by up to 2.5 mV.
-vwindow PACE_WINDOW 0 pulse(0 1 8.9u 10n 10n 0.9u {frame_time})
-bpace 0 PACE i=v(PACE_WINDOW)*10u*sin(2*pi*2e7*time)
+* Bound the time step through each decision and the reset after it
+* A 0.3 V swing at 50 MHz on a bench capacitor, under a tight truncation
+* tolerance, holds steps to about 1 ns (2 ns at most) from 8.9 to 10.3 us of
+* each frame. The window must cover the fall of COMPARE. A window that ended
+* at 9.8 us left steps of up to 66 ns before that edge, across which the
+* latches could settle on either side, and under mismatch at ff_hot that
+* read as up to 20 mV of hysteresis.
+.param pace=5e7
+vwindow PACE_WINDOW 0 pulse(0 1 8.9u 10n 10n 1.4u {frame_time})
+bpace 0 PACE i=v(PACE_WINDOW)*0.3*2*pi*pace*1p*sin(2*pi*pace*time)
 cpace PACE 0 1p
 rpace PACE 0 1meg
+.option trtol=1
 
 * comparators and the flag receivers
 xcmax VDD 0 INPUT_MAX BOUND_MAX COMPARE VBN Q_MAX comparator

@@ -83,4 +83,22 @@ test rate-garbled "a garbled frame line fails" -body {
     falsehot::false_hot_rate [frames::read_log [file join $cases cell_garbled.log]]
 } -returnCodes error -match glob -result "*garbled*"
 
+# Worse comparator's set less release threshold
+test hysteresis-known "the larger magnitude of the two differences" -body {
+    falsehot::worst_hysteresis {set_max_mv 50.0 release_max_mv 47.5 set_min_mv 55.0 release_min_mv 56.0}
+} -result 2.5
+
+test hysteresis-order "either comparator and either sign" -body {
+    list [falsehot::worst_hysteresis {set_max_mv 50.0 release_max_mv 51.0 set_min_mv 55.0 release_min_mv 59.0}] \
+        [falsehot::worst_hysteresis {set_max_mv 46.0 release_max_mv 50.0 set_min_mv 55.0 release_min_mv 54.0}]
+} -result {4.0 4.0}
+
+test hysteresis-missing "a missing threshold fails" -body {
+    falsehot::worst_hysteresis {set_max_mv 50.0 release_max_mv 50.0 set_min_mv 55.0}
+} -returnCodes error -match glob -result "*no number for release_min_mv*"
+
+test hysteresis-garbled "a threshold that is no number fails" -body {
+    falsehot::worst_hysteresis {set_max_mv 50.0 release_max_mv nan set_min_mv 55.0 release_min_mv 55.0}
+} -returnCodes error -match glob -result "*no number for release_max_mv*"
+
 cleanupTests
