@@ -169,15 +169,17 @@ crossed: tools netlists layout
 	  done; } > runs/crossed.txt
 	@cat runs/crossed.txt
 
-# Sign off, then print what stays open
+# Sign off each configuration, with its wall and CPU time and the run time of each bench
+CONFIGS := $(CONFIG) signoff/frontend.toml signoff/sc_memory.toml signoff/comparator.toml signoff/begzone_pixel.toml
 signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run signoff/frontend.toml
-	signoff run signoff/sc_memory.toml
-	signoff run signoff/comparator.toml
-	signoff run signoff/begzone_pixel.toml
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  TIMEFORMAT="make: signoff run $$config took %0R s of wall time and %0U s user and %0S s system CPU time"; \
+	  time signoff run $$config || exit 1; \
+	  tclsh benches/runtimes.tcl build/signoff/$$(basename $$config .toml) || exit 1; \
+	done
 
 # Draw the datasheet's plots
 # The step, drift and threshold plots read the runs of make check and make

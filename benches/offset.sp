@@ -85,16 +85,19 @@ ahold [d_at_1u ~d_at_15u] d_hold not_both
 apulses [d_pd_reset d_buffer_on d_sample d_compare d_update d_hold]
 + [pd_reset_in buffer_on_in sample_in compare_in update_in hold_in] to_analog
 
-* Bound the time step around each decision. A 5 MHz current into a bench
-* capacitor, on only from 8.9 to 10.6 us of the search frames, keeps steps
-* under about 10 ns through its truncation error. Without it steps of 25 ns
-* in the slow part of a decision moved thresholds by up to 4 mV. XSPICE
-* events every few ns did the same job but upset the latch's Newton solution.
+* Bound the time step through each decision and the reset after it
+* A 0.3 V swing at the pace frequency on a bench capacitor, under a tight
+* truncation tolerance, bounds the steps from 8.9 to 10.6 us of the search
+* frames. Without it steps of 25 ns in the slow part of a decision moved
+* thresholds by up to 4 mV. XSPICE events every few ns did the same job but
+* upset the latch's Newton solution.
+.param pace=5e6
 awindow [d_at_8u9 ~d_at_10u6 ~d_write] d_window both
 awindow_out [d_window] [pace_window] to_window
-bpace 0 PACE i=v(pace_window)*10u*sin(2*pi*5e6*time)
+bpace 0 PACE i=v(pace_window)*0.3*2*pi*pace*1p*sin(2*pi*pace*time)
 cpace PACE 0 1p
 rpace PACE 0 1meg
+.option trtol=1
 
 * drivers
 xdrive_reset pd_reset_in VSS VSS DRIVE DRIVE PD_RESET sky130_fd_sc_hd__buf_2
@@ -161,7 +164,7 @@ end
 * bisections interleave with few presets. Once a bisection is done, one
 * decision 5 mV past its threshold is timed. A frame that only brings Q to
 * the state that a test needs is a preset.
-let steps = 7
+let steps = 8
 let set_tests = 0
 let set_low = 0.025
 let set_high = 0.08
