@@ -155,7 +155,7 @@ foreach side {-1 1} {
     vline m1 [expr {$side * 0.47}] $latch $pullup
 
     # Tie the pull-ups to VDD and the inverter to VSS
-    foreach x {1.0 2.1 3.5 4.9 6.3} {
+    foreach x {1.0 2.1 3.5 6.3} {
         rect m1 [expr {$side * ($x - 0.21)}] 13.205 [expr {$side * ($x + 0.21)}] 13.8
     }
     rect m1 [expr {$side * 4.69}] 9.0 [expr {$side * 5.11}] 10.895
@@ -163,6 +163,9 @@ foreach side {-1 1} {
     # Draw the inverter output and input
     rect m1 [expr {$side * 4.69}] 11.105 [expr {$side * 5.11}] 12.995
     vline m1 [expr {$side * 5.43}] $latch $pullup
+
+    # Take the inverter's source up to the switched supply
+    via1 [expr {$side * 4.9}] 13.5
 
     # Run CLK_D to the three reset gates
     hline m2 $pullup [expr {$side * 2.63}] [expr {$side * 6.83}] 0.2
@@ -219,6 +222,26 @@ hline m2 12.3 0.47 -1.0 0.2
 via1 -1.0 12.3
 via1 0.47 12.3
 
+# Place the inverters' supply switch right of the latch
+# The switched supply runs at 14.6, over the VDD rail. Just above the
+# pull-ups it coupled 0.05 fF more to LATCH_P, through that node's
+# crossing, than to LATCH_N.
+rect nwell 7.4 12.3 9.9 14.3
+device pfet_01v8_hvt 0.84 0.15 90 8.3 13.05
+rect m1 7.88 13.155 8.72 13.8
+via1 8.3 12.83
+vline m2 8.3 12.83 14.6 0.2
+hline m2 14.6 -4.9 8.3 0.2
+vline m2 -4.9 13.5 14.6 0.2
+vline m2 4.9 13.5 14.6 0.2
+
+# Bring CLK_B down from the clock inverters
+via1 7.7 20.9
+hline m2 20.9 7.7 9.5 0.2
+vline m2 9.5 13.05 20.9 0.2
+via1 9.5 13.05
+hline m1 13.05 9.0 9.5 0.23
+
 # Run CLK_D over the VDD rail
 hline m3 14.05 -4.18 4.18 0.3
 via3 4.03 14.05
@@ -228,8 +251,8 @@ hline m4 14.05 4.03 9.0 0.3
 # Columns from the outside in: CLK, SET, SET_B, Q_B (CLEAR, CLEAR_B and Q on
 # the N side). The p row sits on the VDD rail and the n row under VSS.
 foreach side {-1 1} {
-    foreach x {0.9 2.5 4.1 5.7} {
-        device pfet_01v8 0.42 0.15 0 [expr {$side * $x}] $gate_p
+    foreach x {0.9 2.5 4.1 5.7} length {0.5 0.5 0.15 0.15} {
+        device pfet_01v8 0.42 $length 0 [expr {$side * $x}] $gate_p
         device nfet_01v8 0.42 0.15 180 [expr {$side * $x}] $gate_n
         vline m1 [expr {$side * $x}] 15.53 16.915
     }
@@ -238,7 +261,7 @@ foreach side {-1 1} {
     foreach x {5.92 0.68} {
         rect m1 [expr {$side * ($x - 0.115)}] 17.19 [expr {$side * ($x + 0.115)}] 18.1
     }
-    foreach x {5.92 3.88 2.72 0.68} {
+    foreach x {5.92 3.88 2.895 0.505} {
         rect m1 [expr {$side * ($x - 0.115)}] 14.3 [expr {$side * ($x + 0.115)}] 15.21
     }
 
@@ -257,7 +280,7 @@ foreach side {-1 1} {
     via1 [expr {$side * 2.5}] 15.95
 
     # Take Q from both rows to the metal2 track at 16.5
-    rect m1 [expr {$side * 1.005}] 14.79 [expr {$side * 2.395}] 15.21
+    rect m1 [expr {$side * 1.18}] 14.79 [expr {$side * 2.22}] 15.21
     rect m1 [expr {$side * 2.605}] 17.19 [expr {$side * 3.12}] 17.61
     vline m1 [expr {$side * 3.05}] 16.34 $gate_n
     via1 [expr {$side * 3.05}] 16.5
@@ -446,6 +469,7 @@ pin CLEAR m3 4.75 14.6 5.05 15.0 0
 pin Q_B m2 1.6 18.0 1.8 18.4 0
 pin RUN m2 10.0 21.35 10.5 21.55 0
 pin CLK_D m3 -0.5 13.9 0.5 14.2 0
+pin VDD_SWITCHED m2 -0.5 14.5 0.5 14.7 0
 
 # Flatten and write the GDS
 flatten comparator

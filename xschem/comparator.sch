@@ -186,14 +186,16 @@ C {lab_pin.sym} 2200 30 0 0 {name=l110 lab=VSS}
 T {latch node inverters: identical and minimum size, and the only load on
 LATCH_P and LATCH_N besides the latch itself, so both nodes carry the
 same load whatever Q holds. Their trip point near 0.75 V stays below the
-common-mode sag of both latch nodes before regeneration.} 1600 60 0 0 0.2 0.2 {}
+common-mode sag of both latch nodes before regeneration. A longer or hvt
+pfet would lower that trip point at ss_cold, so the pfets stay minimum
+and share a gated supply instead.} 1600 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MSETN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l111 lab=SET}
 C {lab_pin.sym} 1620 230 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 1580 200 0 0 {name=l113 lab=LATCH_P}
 C {lab_pin.sym} 1620 200 0 0 {name=l114 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1750 200 0 0 {name=MSETP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 170 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 1770 170 0 0 {name=l115 lab=VDD_SWITCHED}
 C {lab_pin.sym} 1770 230 0 0 {name=l116 lab=SET}
 C {lab_pin.sym} 1730 200 0 0 {name=l117 lab=LATCH_P}
 C {lab_pin.sym} 1770 200 0 0 {name=l118 lab=VDD}
@@ -203,12 +205,25 @@ C {lab_pin.sym} 1920 230 0 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 1880 200 0 0 {name=l121 lab=LATCH_N}
 C {lab_pin.sym} 1920 200 0 0 {name=l122 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2050 200 0 0 {name=MCLEARP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2070 170 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2070 170 0 0 {name=l123 lab=VDD_SWITCHED}
 C {lab_pin.sym} 2070 230 0 0 {name=l124 lab=CLEAR}
 C {lab_pin.sym} 2030 200 0 0 {name=l125 lab=LATCH_N}
 C {lab_pin.sym} 2070 200 0 0 {name=l126 lab=VDD}
+T {inverter supply: hvt, off while CLK is low, when both latch nodes are
+at VDD and SET and CLEAR are held low by their nfets. Idle leakage of
+each inverter falls from about 14.5 to 1.2 pA, and W=0.84 keeps the
+trip point within 6 mV of a plain minimum inverter at ss_cold.} 2200 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 250 0 0 {name=MSUPPLY L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2270 220 0 0 {name=l239 lab=VDD}
+C {lab_pin.sym} 2270 280 0 0 {name=l240 lab=VDD_SWITCHED}
+C {lab_pin.sym} 2230 250 0 0 {name=l241 lab=CLK_B}
+C {lab_pin.sym} 2270 250 0 0 {name=l242 lab=VDD}
 T {output latch: NAND gates pass SET and CLEAR only while CLK is high,
-and a NAND pair holds Q while CLK is low. Minimum size.} 1600 260 0 0 0.2 0.2 {}
+and a NAND pair holds Q while CLK is low. Minimum size, except the hold
+pfets at L=0.5: two of them are off in the NAND whose output is low, and
+each leaks 0.4 pA there against 14.5 pA at L=0.15. They are driven full
+swing, so Q still settles within a few ns at ss_cold. An hvt pfet at
+L=0.15 leaks 2.3 pA, and the kit's hvt model is unsound at L=0.45 to 0.5.} 1600 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 350 0 0 {name=MGATESP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 320 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 1620 380 0 0 {name=l128 lab=SET_B}
@@ -249,12 +264,12 @@ C {lab_pin.sym} 2070 470 0 0 {name=l155 lab=GATE_C}
 C {lab_pin.sym} 2070 530 0 0 {name=l156 lab=VSS}
 C {lab_pin.sym} 2030 500 0 0 {name=l157 lab=CLK}
 C {lab_pin.sym} 2070 500 0 0 {name=l158 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MHOLDQP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 650 0 0 {name=MHOLDQP1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 620 0 0 {name=l159 lab=VDD}
 C {lab_pin.sym} 1620 680 0 0 {name=l160 lab=Q}
 C {lab_pin.sym} 1580 650 0 0 {name=l161 lab=SET_B}
 C {lab_pin.sym} 1620 650 0 0 {name=l162 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 650 0 0 {name=MHOLDQP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 650 0 0 {name=MHOLDQP2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1770 620 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 1770 680 0 0 {name=l164 lab=Q}
 C {lab_pin.sym} 1730 650 0 0 {name=l165 lab=Q_B}
@@ -269,12 +284,12 @@ C {lab_pin.sym} 2070 620 0 0 {name=l171 lab=STACK_Q}
 C {lab_pin.sym} 2070 680 0 0 {name=l172 lab=VSS}
 C {lab_pin.sym} 2030 650 0 0 {name=l173 lab=Q_B}
 C {lab_pin.sym} 2070 650 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MHOLDBP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=MHOLDBP1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 1620 830 0 0 {name=l176 lab=Q_B}
 C {lab_pin.sym} 1580 800 0 0 {name=l177 lab=CLEAR_B}
 C {lab_pin.sym} 1620 800 0 0 {name=l178 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1750 800 0 0 {name=MHOLDBP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1750 800 0 0 {name=MHOLDBP2 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1770 770 0 0 {name=l179 lab=VDD}
 C {lab_pin.sym} 1770 830 0 0 {name=l180 lab=Q_B}
 C {lab_pin.sym} 1730 800 0 0 {name=l181 lab=Q}
