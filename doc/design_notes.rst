@@ -260,6 +260,92 @@ Idle state after a short gap
    ``tests/idle.test`` shows the idle nodes within 5 mV of the operating
    point one frame after a decision, and far from it 10 us after.
 
+Comparator leakage
+------------------
+
+At tt one comparator idled at 59.3 pA in a transient of the schematic
+comparator alone, 1 to 3 ms after a decision. Nearly all of it came from
+minimum-length pfets that are off with VDD across them: the pfets of the SET
+and CLEAR inverters and the two hold pfets of whichever output NAND is low.
+The same run now gives 4.39 pA with Q at 0 or 1. The figures for each off
+device below are single-device operating points at tt.
+
+==============================  ===============  ==============
+Devices off in the idle state   Before (pA)      After (pA)
+==============================  ===============  ==============
+SET and CLEAR inverter pfets    14.5 each        1.15 each
+Hold pfets of the low NAND      14.5 each        0.41 each
+Rest of the comparator          about 1.3        about 1.3
+Whole comparator                59.3             4.39
+==============================  ===============  ==============
+
+With both comparators drawn this way the pixel idles at 67.2 pA at tt and
+a frame costs 25.8 pJ at 15 fps and 22.0 pJ at 30 fps (``signoff sim
+signoff/begzone.toml energy --corner tt``, extracted leaves), against
+177.0 pA and 39.2 pJ before. The comparators take about 8.8 pA of that,
+and the two memories nearly all of the rest. The offset bench on the
+extracted leaves (``signoff sim signoff/begzone.toml offset --corner C
+--samples 0``) gives the figures below, where direction 1 is the max
+comparator and -1 the min comparator.
+
+=========  =========  ==============  ===============  ===========
+Corner     Direction  Threshold (mV)  Hysteresis (mV)  Decision (ns)
+=========  =========  ==============  ===============  ===========
+tt         1          47.80           0.21             299.4
+tt         -1         53.22           0.03             305.9
+ss_cold    1          44.81           0.00             297.8
+ss_cold    -1         50.93           0.10             307.0
+ff_hot     1          54.13           0.17             315.6
+ff_hot     -1         58.77           0.37             326.4
+=========  =========  ==============  ===============  ===========
+
+With the bounds near either end of the window the thresholds span 47.6 to
+53.8 mV at tt, 44.4 to 51.2 mV at ss_cold and 53.7 to 59.5 mV at ff_hot.
+
+Long inverter pfets too weak at ss_cold
+   Cause: a scratch deck of one inverter at ss_cold, 2 fF of load and its
+   input ramped down in 200 ns, crossed mid-rail at an input of 0.740 V with
+   minimum devices, but at 0.604 V with a 1.0/0.5 um pfet and at 0.601 V
+   with a 2.0/0.5 um pfet. Narrow pfets in the kit carry more current for
+   each um of width. At L = 0.5 um, ss, 0 C and 1.0 V on the gate, W = 0.42
+   um gives 241 nA and W = 2.0 um only 360 nA, so a wider long pfet does
+   not bring the trip point back. Two minimum pfets in series leaked 2.9 pA
+   and crossed at 0.697 V.
+   Fix: the inverters keep their minimum devices and draw from
+   VDD_SWITCHED, which an hvt pfet (0.84/0.15 um) with its gate on CLK_B
+   connects to VDD only while CLK is high. In idle both latch nodes are at
+   VDD, so SET and CLEAR are held low by their nfets as before. The same
+   deck crosses at 0.734 V (0.760 V against 0.764 V at DC), and each
+   inverter leaks 1.15 pA at tt. That floor is set by the inverter pfet
+   itself and is the same with any of the switches tried. In a scratch
+   deck of the comparator alone at ss_cold, SET rises 182.5 ns after CLK
+   against 182.0 ns before, and the extra gate on CLK_B delays CLK_D by
+   21 ps (4.586 against 4.565 ns).
+
+hvt pfets near L = 0.5 um at ss
+   Cause: an hvt pfet at L = 0.15 um leaks 2.25 pA at tt, so the low NAND's
+   two hold pfets would still take 4.5 pA, and longer hvt devices were
+   tried. In the kit's continuous models at ss and 0 C, pfet_01v8_hvt at
+   W = 0.42 um and L = 0.5 um conducts 56.6 uA with 1.62 V on the gate,
+   against 19.5 uA at L = 0.35 um and 8.7 uA at L = 0.55 um, and leaks 71 nA
+   when off (single-device operating points). L = 0.45 um is off in the
+   same way.
+   Fix: the hold pfets are pfet_01v8 at L = 0.5 um, which leaks 0.41 pA at
+   tt, less than hvt at L = 0.55 um (0.63 pA). They are driven full swing,
+   and Q settles 1.7 ns after SET at ss_cold (comparator alone). No device
+   in the comparator uses an hvt pfet between L = 0.45 and 0.5 um.
+
+Switched supply beside LATCH_P
+   Cause: the first drawn VDD_SWITCHED track ran on metal2 just above the
+   pull-up row and coupled 0.147 fF to LATCH_P, through that node's
+   crossing, against 0.100 fF to LATCH_N. The latch nodes extracted 3.194
+   and 3.155 fF, against 3.141 and 3.111 fF before the change (``signoff
+   run signoff/comparator.toml --only pex``).
+   Fix: the track runs over the VDD rail at 14.6 um. The latch nodes now
+   extract 3.149 and 3.118 fF and PAIR_P and PAIR_N 8.745 and 8.753 fF. The
+   track also screens both latch nodes from Q and Q_B, whose coupling to
+   them fell from up to 0.026 fF to 0.002 fF.
+
 Offset bench
 ------------
 
@@ -413,13 +499,11 @@ Threshold margin after extraction
    min comparator reads 59.7 mV at ff_hot with the bounds near the bottom
    of the window (offset bench, extracted), 0.3 mV inside the 60 mV row.
 
-Energy margin
-   The second comparator's gates and resets raised the pixel's idle current
-   at tt from 74 pA to 177 pA (energy bench, schematic comparator), and a
-   frame at 15 fps costs 39.1 pJ against the 40 pJ limit with all three
-   leaves extracted (CI's signoff run). Lengthening the tail switches to
-   L = 0.5 um did not change the idle current, so the leakage sits in the
-   comparator's logic and has not been traced yet.
+Idle current
+   The pixel idles at 67.2 pA at tt against a design target of 30 pA, and
+   a frame at 15 fps costs 25.8 pJ (energy bench, extracted leaves). The
+   comparators take about 8.8 pA of it (see "Comparator leakage"), and the
+   two memories about 58 pA.
 
 Threshold accuracy of the frame bench
    The frame bench paces its time step at 5 MHz, which the block deck
