@@ -301,6 +301,8 @@ ff_hot     -1         58.77           0.37             326.4
 
 With the bounds near either end of the window the thresholds span 47.6 to
 53.8 mV at tt, 44.4 to 51.2 mV at ss_cold and 53.7 to 59.5 mV at ff_hot.
+Over 30 mismatch samples at ss_cold the mean +/- 3 sigma spans 34.2 to
+62.5 mV (the same bench with its samples).
 
 Long inverter pfets too weak at ss_cold
    Cause: a scratch deck of one inverter at ss_cold, 2 fF of load and its
