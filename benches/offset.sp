@@ -166,11 +166,13 @@ end
 * the state that a test needs is a preset.
 let steps = 8
 let set_tests = 0
+let set_misses = 0
 let set_low = 0.025
 let set_high = 0.08
 let set_low_seen = 0
 let set_high_seen = 0
 let release_tests = 0
+let release_misses = 0
 let release_low = 0.025
 let release_high = 0.08
 let release_low_seen = 0
@@ -249,9 +251,11 @@ while searching > 0
 
   * Each test frame corrects the next frame's level by how far this one
   * missed its target, since the follower's gain is not quite one. A
-  * bisection counts only a test that lands inside its bracket, so the
+  * bisection narrows only on a test that lands inside its bracket, so the
   * first frame after the writing frames, which can miss by tens of mV,
-  * serves to set the correction.
+  * serves to set the correction. Once the bracket is narrower than the
+  * landing error a test can keep missing it, so a second miss in a row
+  * counts as a step that leaves the bracket as it is.
   if kind > 0
     let trim = trim + measured - difference
   end
@@ -261,12 +265,19 @@ while searching > 0
   if kind = 1
     if inside > 0
       let set_tests = set_tests + 1
+      let set_misses = 0
       if q_now > 0
         let set_high = measured
         let set_high_seen = 1
       else
         let set_low = measured
         let set_low_seen = 1
+      end
+    else
+      let set_misses = set_misses + 1
+      if set_misses > 1
+        let set_tests = set_tests + 1
+        let set_misses = 0
       end
     end
     if set_tests = steps
@@ -285,12 +296,19 @@ while searching > 0
   if kind = 2
     if inside > 0
       let release_tests = release_tests + 1
+      let release_misses = 0
       if q_now > 0
         let release_high = measured
         let release_high_seen = 1
       else
         let release_low = measured
         let release_low_seen = 1
+      end
+    else
+      let release_misses = release_misses + 1
+      if release_misses > 1
+        let release_tests = release_tests + 1
+        let release_misses = 0
       end
     end
     if release_tests = steps
