@@ -351,6 +351,20 @@ Hold bench on the extracted memory
    Fix: the bench reads them from replicas of the schematic's inner
    switch (same W, L, area and perimeter) whose drain follows the bound.
 
+Idle leakage of the local gates
+   Cause: while the memory idles (SAMPLE 0, UPDATE 0, HOLD 1) the pfets of
+   the HOLD and OUTER inverters are off at full VDD. At minimum length each
+   leaks about 14.5 pA at tt, and a transient of the extracted memory alone
+   at tt idled at 29.2 pA, a sixth of the pixel's 177 pA.
+   Fix: those two pfets are pfet_01v8 at L = 0.5 um (0.41 pA each), and the
+   other pfets of the inverters and the NOR, which are on while the memory
+   idles, are pfet_01v8_hvt at minimum size, which the generator draws in
+   the same footprint. The nfets stay at minimum size, since each leaks
+   about 0.04 pA. The same transient now idles at 0.97 pA, and the energy
+   bench at tt (extracted leaves) reads 120.6 pA for the pixel and 33.3 pJ
+   a frame at 15 fps. At ss_cold every local gate switches within 1 ns of
+   its input (same transient), against edges at least 0.5 us apart.
+
 Layout
 ------
 

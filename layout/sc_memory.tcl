@@ -103,21 +103,23 @@ rect mcon 34.2 10.165 60.8 10.335
 rect m1 33.9 10.0 61.1 10.5
 
 # Draw the OUTER inverter
-column $cx(1) nfet_01v8 0.15 pfet_01v8 0.15
-rails $cx(1) 0.15 0.15
-middle $cx(1) 0.15 0.15
+# Its pfet is off whenever the memory idles, so it is drawn long to cut its
+# leakage.
+column $cx(1) nfet_01v8 0.15 pfet_01v8 0.5
+rails $cx(1) 0.15 0.5
+middle $cx(1) 0.15 0.5
 gates $cx(1) $track(OUTER_B)
 hline m1 4.2 $cx(1) [expr {$cx(1) + 0.64}]
 vline m1 [expr {$cx(1) + 0.57}] [expr {$track(OUTER) - 0.16}] 4.27
 via1 [expr {$cx(1) + 0.57}] $track(OUTER)
 
 # Draw the NOR of SAMPLE and UPDATE, p devices in series through NOR_STACK
-column $cx(2) nfet_01v8 0.15 pfet_01v8 0.15
+column $cx(2) nfet_01v8 0.15 pfet_01v8_hvt 0.15
 rails $cx(2) 0.15 0.15
 gates $cx(2) $track(SAMPLE)
 vline m1 $cx(2) [expr {$yn + 0.22}] [expr {$track(OUTER_B) + 0.16}]
 via1 $cx(2) $track(OUTER_B)
-column $cx(3) nfet_01v8 0.15 pfet_01v8 0.15
+column $cx(3) nfet_01v8 0.15 pfet_01v8_hvt 0.15
 vline m1 $cx(3) $rail_vss [expr {$yn - 0.22}]
 middle $cx(3) 0.15 0.15
 via1 $cx(3) $track(OUTER_B)
@@ -129,14 +131,15 @@ hline m1 [expr {$yp + 0.75}] [expr {$stack - 0.07}] [expr {$cx(3) + 0.07}]
 vline m1 $cx(3) [expr {$yp + 0.22}] [expr {$yp + 0.82}]
 
 # Draw the SAMPLE and HOLD inverters
-column $cx(4) nfet_01v8 0.15 pfet_01v8 0.15
+# The HOLD inverter's pfet is off whenever the memory idles, so it is long.
+column $cx(4) nfet_01v8 0.15 pfet_01v8_hvt 0.15
 rails $cx(4) 0.15 0.15
 middle $cx(4) 0.15 0.15
 up $cx(4) $track(SAMPLE_B)
 gates $cx(4) $track(SAMPLE)
-column $cx(5) nfet_01v8 0.15 pfet_01v8 0.15
-rails $cx(5) 0.15 0.15
-middle $cx(5) 0.15 0.15
+column $cx(5) nfet_01v8 0.15 pfet_01v8 0.5
+rails $cx(5) 0.15 0.5
+middle $cx(5) 0.15 0.5
 via1 $cx(5) $track(HOLD_B)
 gates $cx(5) $track(HOLD)
 
@@ -174,7 +177,7 @@ gate $cx(8) $yp $track(HOLD_B)
 # Draw the UPDATE inverter, its output over the p row to the inner p gate
 # Both inner gates are fed from outside the column, so that MID sees
 # UPDATE and UPDATE_B alike.
-column $cx(9) nfet_01v8 0.15 pfet_01v8 0.15
+column $cx(9) nfet_01v8 0.15 pfet_01v8_hvt 0.15
 rails $cx(9) 0.15 0.15
 middle $cx(9) 0.15 0.15
 gates $cx(9) $track(UPDATE)

@@ -16,7 +16,19 @@ over the window. Both are five times
 quieter than thin-oxide drains, so a 10 % junction spread
 costs under 2 fA. L=0.5 keeps lvt channel leakage out to 1.45 V.} 380 -240 0 0 0.2 0.2 {}
 T {shunt: midpoint to VMID while HOLD is high only} 600 -120 0 0 0.2 0.2 {}
-T {local inverters and NOR: minimum size, no static current} -100 230 0 0 0.2 0.2 {}
+T {local inverters and NOR: idle state is SAMPLE 0, UPDATE 0, HOLD 1} -100 230 0 0 0.2 0.2 {}
+T {hvt: on when idle, off only in pulses} 40 280 0 0 0.12 0.12 {}
+T {min nfet: 0.04 pA off} 40 440 0 0 0.12 0.12 {}
+T {hvt: on when idle, off only in pulses} 240 280 0 0 0.12 0.12 {}
+T {min nfet: 0.04 pA off} 240 440 0 0 0.12 0.12 {}
+T {L=0.5: off when idle, 0.41 pA at tt} 440 280 0 0 0.12 0.12 {}
+T {min nfet: on when idle} 440 440 0 0 0.12 0.12 {}
+T {hvt: on when idle} 640 280 0 0 0.12 0.12 {}
+T {hvt: on when idle} 640 440 0 0 0.12 0.12 {}
+T {min nfet: 0.04 pA off} 840 280 0 0 0.12 0.12 {}
+T {min nfet: 0.04 pA off} 840 440 0 0 0.12 0.12 {}
+T {L=0.5: off when idle, 0.41 pA at tt} 1040 280 0 0 0.12 0.12 {}
+T {min nfet: on when idle} 1040 440 0 0 0.12 0.12 {}
 T {C1: 2 units of 100 fF (6.92 um square)} -40 520 0 0 0.2 0.2 {}
 T {C2: 3 units of 100 fF, bottom plates on VSS} 260 520 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -180 0 0 {name=p1 lab=VDD}
@@ -67,7 +79,7 @@ C {lab_pin.sym} 620 90 0 0 {name=l29 lab=MID}
 C {lab_pin.sym} 580 120 0 0 {name=l30 lab=HOLD_B}
 C {lab_pin.sym} 620 150 0 0 {name=l31 lab=VMID}
 C {lab_pin.sym} 620 120 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MISP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 300 0 0 {name=MISP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=SAMPLE}
 C {lab_pin.sym} 20 330 0 0 {name=l35 lab=SAMPLE_B}
@@ -77,7 +89,7 @@ C {lab_pin.sym} 20 390 0 0 {name=l37 lab=SAMPLE_B}
 C {lab_pin.sym} -20 420 0 0 {name=l38 lab=SAMPLE}
 C {lab_pin.sym} 20 450 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 420 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MIUP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 300 0 0 {name=MIUP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 180 300 0 0 {name=l42 lab=UPDATE}
 C {lab_pin.sym} 220 330 0 0 {name=l43 lab=UPDATE_B}
@@ -87,7 +99,7 @@ C {lab_pin.sym} 220 390 0 0 {name=l45 lab=UPDATE_B}
 C {lab_pin.sym} 180 420 0 0 {name=l46 lab=UPDATE}
 C {lab_pin.sym} 220 450 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 220 420 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MIHP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MIHP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 380 300 0 0 {name=l50 lab=HOLD}
 C {lab_pin.sym} 420 330 0 0 {name=l51 lab=HOLD_B}
@@ -97,12 +109,12 @@ C {lab_pin.sym} 420 390 0 0 {name=l53 lab=HOLD_B}
 C {lab_pin.sym} 380 420 0 0 {name=l54 lab=HOLD}
 C {lab_pin.sym} 420 450 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 420 0 0 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MNSP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 300 0 0 {name=MNSP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 580 300 0 0 {name=l58 lab=SAMPLE}
 C {lab_pin.sym} 620 330 0 0 {name=l59 lab=NOR_STACK}
 C {lab_pin.sym} 620 300 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 420 0 0 {name=MNUP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 420 0 0 {name=MNUP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 620 390 0 0 {name=l61 lab=NOR_STACK}
 C {lab_pin.sym} 580 420 0 0 {name=l62 lab=UPDATE}
 C {lab_pin.sym} 620 450 0 0 {name=l63 lab=OUTER_B}
@@ -117,7 +129,7 @@ C {lab_pin.sym} 820 390 0 0 {name=l69 lab=OUTER_B}
 C {lab_pin.sym} 780 420 0 0 {name=l70 lab=UPDATE}
 C {lab_pin.sym} 820 450 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 820 420 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MIOP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MIOP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 980 300 0 0 {name=l74 lab=OUTER_B}
 C {lab_pin.sym} 1020 330 0 0 {name=l75 lab=OUTER}
