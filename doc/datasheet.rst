@@ -354,11 +354,14 @@ Known limitations
 - The frame bench paces its time step at 5 MHz, which leaves up to about
   2.5 mV of numerical error in a threshold. The min comparator's threshold
   at ff_hot lies within that error of the 60 mV limit.
-- The update injection of a bound written 300 mV above the sample is
-  -1.13 mV at the crossed corner ss, 1.62 V, 0 C with the capacitors low,
-  outside the project's 1 mV row (``runs/crossed.txt``).
-- Energy at 15 fps is within 1 pJ of the 40 pJ limit, and the source of the
-  comparator's idle current of about 180 pA has not been traced.
+- The update injection is negative at every corner, -0.65 mV at worst at
+  the crossed corner ss, 1.62 V, 0 C with the capacitors low
+  (``runs/crossed.txt``), because V_P's fall after BUFFER_ON still reaches
+  the bound. The update dummy on BOUND triples the junctions there, so a
+  spread that moves all p+ or all n+ diffusions together by 10 % would
+  drift a bound about 18 mV in 1.1 s at ff_hot.
+- The pixel idles at about 120 pA at tt, most of it in the comparators'
+  logic, whose leakage has not been traced.
 - The false-hot rate uses noise on V_P estimated from ``.noise``, without
   the comparator's own decision noise, and thresholds from the block deck,
   which reads up to about 4 mV from the frame bench.

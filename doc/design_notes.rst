@@ -365,6 +365,60 @@ Idle leakage of the local gates
    a frame at 15 fps. At ss_cold every local gate switches within 1 ns of
    its input (same transient), against edges at least 0.5 us apart.
 
+Bound pulled down at every update
+   Cause: a bound written 300 mV above the sample moved -1.25 mV beyond
+   alpha times its distance at ss, 1.62 V, 0 C with passives low, and
+   -0.94 mV at tt (alpha bench, extracted leaves, after the gates above had
+   slowed UPDATE_B). At high levels the inner pfet carries the switch, and
+   UPDATE_B is the last edge as it opens. What UPDATE_B couples onto MID
+   before the pfet turns on is shared with the bound, but what it couples
+   after the pfet cuts off stays on C1, so the bound loses charge at every
+   update. Ideal inner switches still left -0.9 mV, so the rest comes from
+   V_P's fall coupling onto C1 and from MID swinging to VMID when HOLD
+   rises. A linear 0.2 fF from UPDATE_B to MID moved the injection by
+   -0.62 mV and the same onto BOUND by +0.46 mV (scratch runs of the alpha
+   deck on the extracted memory).
+   Fix: a dummy pfet_01v8_lvt (W 0.42 um, L 0.5 um) with its source and
+   drain on BOUND is gated by UPDATE_B with the inner pfet. It opens at the
+   same gate level as the inner pfet and returns its channel charge to the
+   bound alone, and its charge follows the level just as the inner pfet's
+   does. An nfet_g5v0d10v5 of the same size with its gate at VSS balances
+   the dummy's p+ junctions. Gated by UPDATE_B or UPDATE instead, that nfet
+   moved every figure by about +0.56 or -0.5 mV. Edge order alone (inner
+   pfet first, then the nfet, then the outer half) gained about 0.2 mV.
+
+Dummy wiring next to UPDATE_B
+   Cause: the first drawn dummy reached BOUND over a metal2 jumper beside
+   the UPDATE_B track above the p row and coupled 0.48 fF from UPDATE_B onto
+   BOUND, against 0.06 fF before. The injection then read +0.40 to
+   +1.49 mV (alpha bench, extracted leaves, tt, ss_cold and ff_hot).
+   Fix: UPDATE_B runs between the rows at y = 7.0 um and the UPDATE inverter
+   sits 0.6 um further left. The p dummy is joined to the inner p drain over
+   the inner gate pad, and the n dummy to the inner n drain on a metal2
+   jumper below the n row. UPDATE_B now couples 0.23 fF onto BOUND and
+   0.24 fF onto MID.
+
+Junction balance of the extracted dummy
+   Cause: Magic's netlist gives a device whose source and drain share a net
+   that whole net's diffusion again as its source area (the dummy pfet
+   extracts with as 0.5985 and ps 5.37, three diffusions). With both dummy
+   p+ sides drawn 0.475 um long like the inner drain, the drawn junctions on
+   BOUND netted 0.5 fA and the extracted ones 3.0 fA at ff_hot (single
+   operating points of the kit devices), and the hold bench drifted
+   10.7 to 12.2 mV at ff_hot (extracted leaves).
+   Fix: the dummy's p+ sides are 0.445 um long (ad 0.1869, pd 1.73), which
+   nets -0.5 to -1.2 fA drawn and +0.6 to +1.3 fA extracted over bounds
+   from 0.55 to 1.3 V. The hold bench at ff_hot now drifts 2.8 mV (VMAX) and
+   4.1 mV (VMIN), with a spread figure of 8.8 and 10.3 mV.
+
+Dummy jumper on the pixel's V_P
+   Cause: the first n dummy jumper landed on the memory's right edge. In
+   the pixel the min memory is mirrored, and there the jumper's via met the
+   V_P metal2 that runs to the comparators. The pixel's LVS found VMIN
+   joined to V_P, and the alpha bench on the extracted pixel read 208 mV.
+   Fix: the jumper lands on the inner n drain 0.8 um right of the column,
+   clear of the pixel's V_P and bound wires.
+
 Layout
 ------
 
@@ -430,10 +484,13 @@ Threshold margin after extraction
 Energy margin
    The second comparator's gates and resets raised the pixel's idle current
    at tt from 74 pA to 177 pA (energy bench, schematic comparator), and a
-   frame at 15 fps costs 39.1 pJ against the 40 pJ limit with all three
-   leaves extracted (CI's signoff run). Lengthening the tail switches to
-   L = 0.5 um did not change the idle current, so the leakage sits in the
-   comparator's logic and has not been traced yet.
+   frame at 15 fps cost 39.1 pJ against the 40 pJ limit with all three
+   leaves extracted (CI's signoff run). With the memories' gates lengthened
+   the pixel idles at 120.6 pA and a frame costs 32.4 pJ at 15 fps
+   (``signoff sim`` of the energy bench at tt, extracted leaves). Lengthening
+   the tail switches to L = 0.5 um did not change the idle current, so the
+   rest of the leakage sits in the comparator's logic and has not been
+   traced yet.
 
 Threshold accuracy of the frame bench
    The frame bench paces its time step at 5 MHz, which the block deck
@@ -458,22 +515,15 @@ Memory of a marginal decision at ff_hot
    pair and latch nodes, RUN) were the same after both. The threshold
    rows without mismatch and the spread at ss_cold do not see it.
 
-Update injection at a crossed corner
-   At ss, 1.62 V, 0 C with resistors and capacitors low, the update
-   injection of a bound written 300 mV above the sample is -1.128 mV
-   against the +/-1 mV row (``make crossed``, all leaves extracted, wire
-   loads from the drawn pixel). The low MIM corner makes C2 smallest, so
-   the inner switch's channel charge and V_P's fall after BUFFER_ON move
-   the bound furthest. It is on ``signoff/pending`` and has not been
-   mended. The hysteresis of 2.3 mV that the first crossed run found at
-   ff, 1.62 V, 70 C (schematic comparator, sequential searches) is 0.23 mV
-   in this run, with the drawn comparator and the interleaved searches.
-
-Update injection on the extracted pixel
-   The bound moves by -0.94 mV at an update at ss_cold with the bound near
-   the top of the window (alpha bench, extracted pixel), 0.06 mV inside the
-   1 mV row, where the estimated wire loads gave -0.79 mV at worst. Part of
-   the difference is V_P's fall after BUFFER_ON, which reaches the bound and
-   C1 through their coupling to V_P (0.15 fF from INP to INN within the
-   comparator, up to 0.16 fF of the pixel's wiring and 0.03 fF onto TOP). No
-   single wire accounts for the rest.
+Update injection and the dummy's junctions
+   The update injection reads -0.54 to -0.28 mV at the locked corners
+   (alpha bench, extracted leaves), -0.57 to -0.43 mV at ss_cold on the
+   extracted pixel, and -0.65 mV at worst at the crossed corners
+   (``make crossed``, ss, 1.62 V, 0 C with passives low). Every figure is
+   negative, since V_P's fall after BUFFER_ON and HOLD's swing of MID still
+   pull the bound down. BOUND now carries three n+ and three p+ diffusions
+   of about 16 fA each at 70 C. One diffusion 10 % off moves the bound as
+   before, but the whole p+ or n+ set 10 % off would leave about 5 fA, which
+   is about 18 mV over 1.1 s at ff_hot. The drawn and the extracted junction
+   balances differ by about 2 fA because of the way the dummy's shared net
+   is extracted, and the drawing splits that difference.

@@ -27,8 +27,10 @@ First review
      - Serious
      - The inner half of the T-switch is a pfet_01v8_lvt and an
        nfet_g5v0d10v5. Each drain leaks about 16 fA at 70 C, and the p+ drain
-       perimeter (1.79 um) balances the two to about 0.1 fA. Nothing else with
-       a junction is on BOUND.
+       perimeter (1.79 um) balances the two to about 0.1 fA. The only other
+       junctions on BOUND are those of the update dummy pair, a
+       pfet_01v8_lvt and an nfet_g5v0d10v5 whose sides balance each other
+       to about 1 fA.
      - ``signoff sim signoff/begzone.toml hold --corner ff_hot`` prints
        ``drift_mv`` and the net junction current ``leak_fa`` of both bounds.
        The cell rows at ff_hot print ``false_flags``.

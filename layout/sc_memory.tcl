@@ -29,11 +29,15 @@ set rail_vdd 10.25
 array set track {
     SAMPLE 1.0 UPDATE 1.5 HOLD 2.0 OUTER 2.5
     MID 4.6 TOP 5.1 OUTER_B 5.6 HOLD_B 6.1
-    SAMPLE_B 9.0 UPDATE_B 9.5
+    SAMPLE_B 9.0 UPDATE_B 7.0
 }
 for {set i 1} {$i <= 10} {incr i} {
     set cx($i) [expr {32.0 + 2.8 * $i}]
 }
+
+# Move the UPDATE inverter left to make room for the update dummy
+set cx(9) 56.6
+set dummy 58.35
 
 # Draw one column: an n device under a p device
 proc column {x nkind nl pkind pl} {
@@ -181,7 +185,7 @@ column $cx(9) nfet_01v8 0.15 pfet_01v8_hvt 0.15
 rails $cx(9) 0.15 0.15
 middle $cx(9) 0.15 0.15
 gates $cx(9) $track(UPDATE)
-up $cx(9) $track(UPDATE_B)
+via1 $cx(9) $track(UPDATE_B)
 gate $cx(10) $yp $track(UPDATE_B)
 
 # Draw the inner half, MID to BOUND
@@ -196,6 +200,43 @@ gate $cx(10) $yn $track(UPDATE)
 rect pdiff [expr {$cx(10) - 0.21}] [expr {$yp + 0.53}] \
     [expr {$cx(10) + 0.21}] [expr {$yp + 0.725}]
 
+# Draw the dummy switch beside the inner half, every diffusion on BOUND
+# The p dummy is gated by UPDATE_B with the inner p device and gives its
+# charge back to the bound alone as the switch opens. The n dummy's gate is
+# held at VSS, so it only adds the n+ junctions that balance the p dummy's
+# p+ junctions. Both p+ diffusions run 0.155 um past the generator's edge
+# (ad 0.1869, pd 1.73). The extracted netlist gives a device whose source
+# and drain share a net that whole net's diffusion as well, so this length
+# splits the difference between the drawn and the extracted balance.
+column $dummy nfet_g5v0d10v5 0.5 pfet_01v8_lvt 0.5
+foreach y [list [expr {$yp - 0.695}] [expr {$yp + 0.53}]] {
+    rect pdiff [expr {$dummy - 0.21}] $y [expr {$dummy + 0.21}] [expr {$y + 0.165}]
+}
+set tie [expr {$dummy + 0.55}]
+foreach y [list [expr {$yn - 0.395}] [expr {$yn + 0.395}] \
+        [expr {$yp - 0.395}] [expr {$yp + 0.395}]] {
+    hline m1 $y $dummy [expr {$tie + 0.07}]
+}
+gate $dummy $yp $track(UPDATE_B)
+vline m1 [expr {$dummy - 0.53}] $rail_vss [expr {$yn + 0.07}]
+
+# Join the p dummy to the inner p drain over its gate pad
+vline m1 $tie [expr {$yp - 0.465}] [expr {$yp + 0.52}]
+hline m1 [expr {$yp + 0.45}] [expr {$tie - 0.07}] $cx(10)
+
+# Join the n dummy to the inner n drain below the n row on metal2
+# The inner n gate line lies between, and MID's track runs just above the
+# n row, so the two dummies are not tied to each other directly. The jumper
+# stops short of the right edge, where the pixel runs V_P and the bounds on
+# metal2.
+set jump 2.7
+set land [expr {$cx(10) + 0.8}]
+vline m1 $tie [expr {$jump - 0.16}] [expr {$yn + 0.465}]
+vline m1 $land [expr {$jump - 0.16}] [expr {$yn - 0.325}]
+via1 $tie $jump
+via1 $land $jump
+hline m2 $jump $tie $land 0.2
+
 # Run the gate and net tracks
 hline m2 $track(SAMPLE) 33.6 [expr {$cx(6) - 0.37}] 0.2
 hline m2 $track(UPDATE) 33.6 [expr {$cx(10) - 0.37}] 0.2
@@ -206,7 +247,7 @@ hline m2 $track(HOLD_B) [expr {$cx(5) - 0.16}] [expr {$cx(8) - 0.37}] 0.2
 hline m2 $track(TOP) [expr {$cx(6) + 1.34}] [expr {$cx(7) + 0.16}] 0.2
 hline m2 $track(MID) [expr {$cx(7) + 0.84}] [expr {$cx(10) + 0.16}] 0.2
 hline m2 $track(SAMPLE_B) [expr {$cx(4) + 0.41}] [expr {$cx(6) - 0.37}] 0.2
-hline m2 $track(UPDATE_B) [expr {$cx(9) + 0.41}] [expr {$cx(10) - 0.37}] 0.2
+hline m2 $track(UPDATE_B) [expr {$cx(9) - 0.16}] [expr {$cx(10) - 0.37}] 0.2
 
 # Place the capacitor row: dummy, C2, C1, C2, C1, C2, dummy
 # Top plates are on metal4. C2 plates join above the row and C1 plates

@@ -8,7 +8,7 @@ T {Switched-capacitor running-average memory} -200 -260 0 0 0.5 0.5 {}
 T {alpha = C1 / (C1 + C2) = 2/5 by unit count} -200 -220 0 0 0.3 0.3 {}
 T {sample gate: minimum size, VP settles through it in a few ns} -100 -140 0 0 0.2 0.2 {}
 T {T-switch outer half: minimum size, closed with SAMPLE or UPDATE} 140 -120 0 0 0.2 0.2 {}
-T {T-switch inner half: the only junctions on BOUND.
+T {T-switch inner half: with MDP and MDN, the only junctions on BOUND.
 pfet_01v8_lvt drain (12 fA/um of perimeter at 70 C) against the
 nfet_g5v0d10v5 drain (16 fA at minimum size). The p+ drain is drawn
 0.475 um long (ad=0.1995, pd=1.79) so the two cancel to about 0.1 fA
@@ -69,6 +69,22 @@ C {lab_pin.sym} 420 90 0 0 {name=l21 lab=MID}
 C {lab_pin.sym} 380 120 0 0 {name=l22 lab=UPDATE_B}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=BOUND}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=VDD}
+T {dummy: gated with MIP, returns its
+charge to BOUND alone as the switch opens;
+p+ sides 0.445 um long: drawn and extracted
+balance within about 1 fA each} 860 100 0 0 0.12 0.12 {}
+T {junction partner: gate held at VSS,
+its two n+ sides balance MDP's two p+ sides} 860 -20 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l91 lab=BOUND}
+C {lab_pin.sym} 780 0 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 820 30 0 0 {name=l93 lab=BOUND}
+C {lab_pin.sym} 820 0 0 0 {name=l94 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 120 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1 ad=0.1869 pd=1.73 as=0.1869 ps=1.73 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 90 0 0 {name=l95 lab=BOUND}
+C {lab_pin.sym} 780 120 0 0 {name=l96 lab=UPDATE_B}
+C {lab_pin.sym} 820 150 0 0 {name=l97 lab=BOUND}
+C {lab_pin.sym} 820 120 0 0 {name=l98 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MHN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=MID}
 C {lab_pin.sym} 580 0 0 0 {name=l26 lab=HOLD}

@@ -100,9 +100,8 @@ Runs recorded outside CI:
   spans 32.6 to 64.1 mV. All 400 runs gave a figure.
 - `make crossed` (`runs/crossed.txt`): the leaves' shortest benches at ss,
   1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff, 1.98 V, 70 C with
-  passives high. Every row holds there except the update injection of a
-  bound written above the sample at the first, -1.13 mV against 1 mV,
-  which stands on `signoff/pending`.
+  passives high. Every row holds there. The update injection reads -0.65 mV
+  at worst, for a bound written above the sample at the first.
 
 The known weak points are listed in the datasheet and, with their causes,
 in `doc/design_notes.rst`. Everything that is not met stands in
