@@ -37,6 +37,21 @@ Follower enable switch
    bench bias has an always-on copy of it, so that both sources see the same
    drop below VDD.
 
+Follower current below 0.8 uA
+   Each 0.2 uA less follower current saves 3.7 pJ a frame. With the memories
+   still at their old leakage (67 pA idle at tt), a frame at 15 fps cost
+   25.8, 22.1 and 18.4 pJ at 0.8, 0.6 and 0.4 uA (energy bench at tt), and
+   C1's error at ss_cold stayed at 0.003 mV or less (settle bench). The
+   window moves down with V_SG by about 35 mV at ss_cold for each 0.2 uA,
+   and at ff_hot with the bounds near the bottom the min comparator read
+   59.2 and 58.7 mV at 0.6 and 0.4 uA against about 59.5 mV at 0.8 uA, while
+   its decision took 365 and 399 ns against 342 ns (offset bench). Every
+   run was ``signoff sim`` on the extracted leaves with the bench bias's
+   ``follower_current`` set by ``--at``. The noise estimate and the cell
+   rows were not rerun at the lower currents, and the pixel already meets
+   its energy target with the leakage cut (19.0 pJ at 15 fps), so the
+   follower stays at 0.8 uA.
+
 Controller
 ----------
 
@@ -260,6 +275,38 @@ Idle state after a short gap
    ``tests/idle.test`` shows the idle nodes within 5 mV of the operating
    point one frame after a decision, and far from it 10 us after.
 
+Decisions that seemed to remember the previous frame
+   Cause: the time step, not a node of the comparator. Under mismatch at
+   ff_hot the block deck ``benches/threshold.sp``, paced at 20 MHz from 8.9
+   to 9.8 us, put set and release thresholds more than 2 mV apart in 13 of
+   the 48 comparators of 24 samples, up to 20.8 mV. A scratch deck of
+   sample 11 stepped at about 1 ns through each decision printed every
+   internal node of the min comparator as COMPARE rose. After a decision at
+   120 mV and after one 2 mV past the set threshold the nodes agreed to
+   0.1 mV, except those that Q sets (DONE_S1, DONE_C1, STACK_Q, STACK_Q_B)
+   and TAIL, which starts 15.6 mV higher after a Q of 1 (0.752 against
+   0.736 V). Two frames with the same history and the same start state then
+   gave opposite flags at 55 mV. In the flipped one, the steps grew to
+   66 ns once the pace window closed at 9.8 us, and across one such step
+   before COMPARE fell the latch settled on the other side and the output
+   latch followed. Three circuit changes tried on that deck did not remove
+   the spread: a latch that holds RUN low until CLK falls, output NANDs
+   gated by RUN, and cascode gates cross-coupled to the latch nodes. Nor
+   did 10 pF on VBN. Steps of 5 to 7 ns also showed a marginal decision
+   at 60.6 mV (sample 8) tip one way and reverse 85 ns later, which at
+   steps of 2 ns at most it did not. With the pace window carried to
+   10.3 us at 50 or
+   100 MHz and ``trtol=1``, which holds steps to about 1 ns, the same 24
+   samples showed no difference beyond the bisection's 0.5 mV step in any
+   of the 48 comparators, and the thresholds at 50 and 100 MHz agreed
+   within that step.
+   Fix: the block deck paces the whole window through the fall of COMPARE,
+   at 50 MHz under ``trtol=1``. The false-hot bench prints the worse
+   comparator's set less release threshold of each sample, and the row
+   ``threshold_memory`` holds it to 2 mV at ss_cold and ff_hot. Its first
+   run gave 0.51 mV at most over 60 samples (``signoff sim`` of the
+   false-hot bench, extracted leaves).
+
 Comparator leakage
 ------------------
 
@@ -279,7 +326,10 @@ Rest of the comparator          about 1.3        about 1.3
 Whole comparator                59.3             4.39
 ==============================  ===============  ==============
 
-With both comparators drawn this way the pixel idles at 67.2 pA at tt and
+With the memories' gates cut as well (see "Idle leakage of the local
+gates"), the pixel idles at 10.7 pA at tt and a frame costs 19.0 pJ at
+15 fps (``signoff sim`` of the energy bench at tt, extracted leaves).
+With both comparators drawn this way and the old memories the pixel idled at 67.2 pA at tt and
 a frame costs 25.8 pJ at 15 fps and 22.0 pJ at 30 fps (``signoff sim
 signoff/begzone.toml energy --corner tt``, extracted leaves), against
 177.0 pA and 39.2 pJ before. The comparators take about 8.8 pA of that,
@@ -419,6 +469,22 @@ Time step during a decision
    bench keeps the 5 MHz pace and its XSPICE frame pulses, whose results
    are consistent frame to frame. Its thresholds and hysteresis carry the
    uncertainty given under the known weak points.
+
+Pace of the offset bench
+   Cause: the frame bench paced its steps with a 10 uA current at 5 MHz
+   under ngspice's default truncation tolerance, which left steps of about
+   10 ns through a decision. At ff_hot with the bounds near the bottom of
+   the window its min comparator read 59.84 mV against 59.34 mV with a
+   100 MHz pace, and its seven bisection steps left a bracket of 0.43 mV,
+   as wide as the agreement asked of it.
+   Fix: the pace is a 0.3 V swing on the bench capacitor under
+   ``trtol=1``, still at 5 MHz, and the bisection takes eight steps
+   (0.21 mV). Every threshold without mismatch, at tt, ss_cold and ff_hot,
+   in both directions and at the three bound levels, agrees within 0.27 mV
+   with the same run paced at 50 MHz (``signoff sim signoff/begzone.toml
+   offset --corner tt,ss_cold,ff_hot --samples 0 --at pace=5e6,5e7``,
+   extracted leaves). A run takes 50 to 120 s of one core, against 160 to
+   410 s at 50 MHz.
 
 Memory
 ------
@@ -561,39 +627,23 @@ Known weak points
 -----------------
 
 Threshold margin after extraction
-   The drawn comparator reads 5 to 6 mV higher for the min comparator than
+   The drawn comparator reads about 5 mV higher for the min comparator than
    its schematic, at every corner, while the max comparator moves by under
    1 mV. The pair's own wiring couples INN to PAIR_N and TAIL about four
-   times as much as INP (0.74 against 0.18 fF), and a run with the
+   times as much as INP (0.37 against 0.09 fF to each), in proportion to
+   the four INN gate contacts against one INP contact, and a run with the
    extracted capacitors removed gave back the schematic's threshold. The
-   min comparator reads 59.7 mV at ff_hot with the bounds near the bottom
-   of the window (offset bench, extracted), 0.3 mV inside the 60 mV row.
+   min comparator reads 58.4 mV at ff_hot on the extracted pixel and about
+   59.5 mV with the bounds near the bottom of the window on the extracted
+   leaves, inside the 60 mV limit but above the 58 mV design target. Both
+   design-target rows stand in ``signoff/pending``.
 
-Idle current
-   IDLE_PLACEHOLDER
-
-Threshold accuracy of the frame bench
-   The frame bench paces its time step at 5 MHz, which the block deck
-   shows to leave up to 2.5 mV of error in a threshold at ff_hot (see
-   "Time step during a decision"). Hysteresis figures under about 2.5 mV
-   from the frame bench are therefore not distinguished from that error,
-   and the threshold rows carry it too. The min comparator's 58.4 to
-   59.7 mV at ff_hot sits within that error of the 60 mV limit.
-
-Memory of a marginal decision at ff_hot
-   Under mismatch at ff_hot the two-comparator block deck found set and
-   release thresholds more than 2 mV apart in 8 of 30 samples for the max
-   comparator and 9 of 30 for the min comparator, up to 20.8 mV, with
-   either sign (``signoff sim`` of the false-hot bench, 30 samples). At
-   ss_cold all 30 samples agreed to the bisection's 0.5 mV step, and
-   without mismatch at ff_hot there was none. A scratch deck of one such
-   sample showed that the outcome depends on the difference of the
-   previous frame: after a decision at 120 mV a release test at 55 mV
-   fell to 0, while after a decision 2 mV past the set threshold the same
-   comparator held 1 down to 44 mV. The node that carries this over the
-   33 ms frame has not been found; the idle nodes printed (tail, foot,
-   pair and latch nodes, RUN) were the same after both. The threshold
-   rows without mismatch and the spread at ss_cold do not see it.
+Repeatability of the frame bench at ff_hot
+   With the bounds near the bottom of the window at ff_hot, two runs of the
+   offset bench paced at 50 MHz read the max comparator's set threshold
+   about 0.6 mV apart, and the 5 MHz run 0.74 mV from one of them (see
+   "Pace of the offset bench"). Elsewhere the paces agree within 0.27 mV.
+   A threshold there is good to about 0.7 mV.
 
 Update injection and the dummy's junctions
    The update injection reads -0.54 to -0.28 mV at the locked corners
