@@ -15,10 +15,22 @@ proc runtimes::commands {folder} {
     return $found
 }
 
-# Sum the run time of each bench under a signoff folder
+# Name the group that a run counts to
+# A run under spec/ counts to its bench, a run under faults/ to its fault,
+# and any other to the top folder it sits in.
+proc runtimes::group {parts} {
+    switch -- [lindex $parts 0] {
+        spec {return [lindex $parts 1]}
+        faults {return [file join faults [lindex $parts 1]]}
+        default {return [lindex $parts 0]}
+    }
+}
+
+# Sum the run time of each group under a signoff folder
 # signoff writes a run's command line as the run starts and its log as it
-# ends, so the time between the two is the run's wall time. A run under
-# spec/ counts to its bench, any other run to the folder it sits in.
+# ends, so the time between the two is the run's wall time. A fault's own
+# signoff run is left out, because the runs beneath it are counted, and
+# they overlap.
 proc runtimes::collect {folder} {
     if {![file isdirectory $folder]} {
         error "runtimes: no folder $folder"
@@ -27,6 +39,9 @@ proc runtimes::collect {folder} {
     set totals [dict create]
     foreach command [lsort [commands $folder]] {
         set log [string range $command 0 end-4]
+        if {[file isdirectory [file rootname $log]]} {
+            continue
+        }
         if {![file exists $log]} {
             error "runtimes: no log beside $command"
         }
@@ -34,12 +49,7 @@ proc runtimes::collect {folder} {
         if {$seconds < 0} {
             error "runtimes: $log is older than its command line"
         }
-        set parts [file split [string range $command [string length $folder]+1 end]]
-        if {[lindex $parts 0] eq "spec" && [llength $parts] > 2} {
-            set group [lindex $parts 1]
-        } else {
-            set group [file join {*}[lrange $parts 0 end-1]]
-        }
+        set group [group [file split [string range $command [string length $folder]+1 end]]]
         dict update totals $group entry {
             if {![info exists entry]} {
                 set entry {0 0}
@@ -59,10 +69,10 @@ proc runtimes::report {name folder} {
     set all 0
     dict for {group entry} [collect $folder] {
         lassign $entry runs seconds
-        puts [format "runtimes: %s %-24s %4d runs %7d s" $name $group $runs $seconds]
+        puts [format "runtimes: %s %-32s %4d runs %7d s" $name $group $runs $seconds]
         incr all $seconds
     }
-    puts [format "runtimes: %s %-24s %4s      %7d s" $name all "" $all]
+    puts [format "runtimes: %s %-32s %4s      %7d s" $name all "" $all]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -28,14 +28,17 @@ test runtimes-known "runs summed by bench, and a command bench's log counted" -s
     removeDirectory runtimes_known
 } -result {alpha {2 40} model {1 300}}
 
-test runtimes-other "a run outside spec counts to its own folder" -setup {
-    set top [makeDirectory runtimes_other]
-    make_run [file join $top faults plain_inner_drain hold] 500 560
+test runtimes-fault "a fault's runs count to the fault, its own signoff run left out" -setup {
+    set top [makeDirectory runtimes_fault]
+    make_run [file join $top faults plain_inner_drain] 500 510 build.log
+    make_run [file join $top faults plain_inner_drain] 510 600 run.log
+    make_run [file join $top faults plain_inner_drain run spec hold ff_hot] 520 580
+    make_run [file join $top cells comparator] 100 103 extract.log
 } -body {
     runtimes::collect $top
 } -cleanup {
-    removeDirectory runtimes_other
-} -result {faults/plain_inner_drain/hold {1 60}}
+    removeDirectory runtimes_fault
+} -result {cells {1 3} faults/plain_inner_drain {2 70}}
 
 test runtimes-missing-log "a run with no log fails" -setup {
     set top [makeDirectory runtimes_missing]
