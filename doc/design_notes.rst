@@ -163,6 +163,18 @@ Supply charge after a long step
    frame came out positive.
    Fix: the energy bench runs with gear integration.
 
+Cell bench steps during a decision
+   Cause: the cell bench puts a time point on every clock edge but bounds
+   its steps no further, so a decision was taken in steps of up to 250 ns.
+   After the comparator's leakage was cut, the cell run at ff_hot raised a
+   flag at frame 41 with V_P 40.6 mV above VMAX, against a threshold near
+   54 mV, which cost a hot update and gave 9 frames to clear the step up
+   against the model's 4 (CI's ``signoff run`` of this version, extracted
+   leaves; ``model_agreement`` failed with a clear error of 5).
+   Fix: a 5 MHz pace under ``trtol=1`` runs while COMPARE is high and about
+   200 ns after it falls, as in the offset bench. The same run then cleared
+   in 4 frames each way with no false flag, in 87 s against 123 s.
+
 Operating point of the floating bounds
    Cause: BOUND and the C1 node have no DC path by design, so ngspice finds
    the operating point of the alpha, settle and cell benches only through its
@@ -279,33 +291,31 @@ Decisions that seemed to remember the previous frame
    Cause: the time step, not a node of the comparator. Under mismatch at
    ff_hot the block deck ``benches/threshold.sp``, paced at 20 MHz from 8.9
    to 9.8 us, put set and release thresholds more than 2 mV apart in 13 of
-   the 48 comparators of 24 samples, up to 20.8 mV. A scratch deck of
-   sample 11 stepped at about 1 ns through each decision printed every
-   internal node of the min comparator as COMPARE rose. After a decision at
-   120 mV and after one 2 mV past the set threshold the nodes agreed to
-   0.1 mV, except those that Q sets (DONE_S1, DONE_C1, STACK_Q, STACK_Q_B)
-   and TAIL, which starts 15.6 mV higher after a Q of 1 (0.752 against
-   0.736 V). Two frames with the same history and the same start state then
-   gave opposite flags at 55 mV. In the flipped one, the steps grew to
-   66 ns once the pace window closed at 9.8 us, and across one such step
-   before COMPARE fell the latch settled on the other side and the output
-   latch followed. Three circuit changes tried on that deck did not remove
-   the spread: a latch that holds RUN low until CLK falls, output NANDs
-   gated by RUN, and cascode gates cross-coupled to the latch nodes. Nor
-   did 10 pF on VBN. Steps of 5 to 7 ns also showed a marginal decision
-   at 60.6 mV (sample 8) tip one way and reverse 85 ns later, which at
-   steps of 2 ns at most it did not. With the pace window carried to
-   10.3 us at 50 or
-   100 MHz and ``trtol=1``, which holds steps to about 1 ns, the same 24
-   samples showed no difference beyond the bisection's 0.5 mV step in any
-   of the 48 comparators, and the thresholds at 50 and 100 MHz agreed
-   within that step.
+   the 48 comparators of 24 samples, up to 20.8 mV. A scratch deck of one
+   of those draws, stepped at about 1 ns through each decision, printed
+   every internal node of the min comparator as COMPARE rose. After a
+   decision at 120 mV and after one 2 mV past the set threshold the nodes
+   agreed to 0.1 mV, except those that Q sets (DONE_S1, DONE_C1, STACK_Q,
+   STACK_Q_B) and TAIL, which starts 15.6 mV higher after a Q of 1 (0.752
+   against 0.736 V). Two frames with the same history and the same start
+   state then gave opposite flags at 55 mV. In the flipped one the steps
+   grew to 66 ns once the pace window closed at 9.8 us, and across one such
+   step before COMPARE fell the latch settled on the other side and the
+   output latch followed. Three circuit changes tried on that deck did not
+   remove the spread: a latch that holds RUN low until CLK falls, output
+   NANDs gated by RUN, and cascode gates cross-coupled to the latch nodes.
+   Nor did 10 pF on VBN. Steps of 5 to 7 ns also showed a marginal decision
+   tip one way and reverse 85 ns later, which at steps of 2 ns at most it
+   did not. With the pace window carried to 10.3 us at 20, 50 or 100 MHz
+   under ``trtol=1``, which holds steps to 1 to 3 ns, the same 24 draws
+   showed no difference beyond the bisection's 0.5 mV step in any of the
+   48 comparators, and the three paces agreed within that step. These were
+   scratch runs of the deck outside signoff, whose mismatch draws differ
+   from those of signoff's own samples.
    Fix: the block deck paces the whole window through the fall of COMPARE,
-   at 50 MHz under ``trtol=1``. The false-hot bench prints the worse
+   at 20 MHz under ``trtol=1``. The false-hot bench prints the worse
    comparator's set less release threshold of each sample, and the row
-   ``threshold_memory`` holds it to 2 mV at ss_cold and ff_hot. Its first
-   run gave 0.51 mV at most over 60 samples (``signoff sim`` of the
-   false-hot bench, extracted leaves).
+   ``threshold_memory`` holds it to 2 mV at ss_cold and ff_hot.
 
 Comparator leakage
 ------------------
