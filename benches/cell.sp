@@ -112,13 +112,15 @@ apulses [d_pd_reset d_buffer_on d_sample d_compare d_update_max d_update_min d_h
 + [pd_reset_in buffer_on_in sample_in compare_in update_max_in update_min_in hold_in busy overrun] to_analog
 
 * Bound the time step through each decision and the reset after it
-* A 0.3 V swing at 5 MHz on a bench capacitor, under a tight truncation
+* A 0.3 V swing at 20 MHz on a bench capacitor, under a tight truncation
 * tolerance, runs while COMPARE is high and for about 200 ns after it falls.
 * Without it the steps of a decision grew to the 250 ns between clock
-* points, and at ff_hot a 40 mV difference raised a flag.
+* points, and at ff_hot a 40 mV difference raised a flag. At 5 MHz, under
+* this bench's reltol of 1e-3, a difference 5 mV past the threshold still
+* missed its flag once.
 rcompare_tail compare compare_tail 1meg
 ccompare_tail compare_tail 0 0.2p
-bpace 0 pace i=max(v(compare),v(compare_tail))/{vdd}*0.3*2*pi*5e6*1p*sin(2*pi*5e6*time)
+bpace 0 pace i=max(v(compare),v(compare_tail))/{vdd}*0.3*2*pi*2e7*1p*sin(2*pi*2e7*time)
 cpace pace 0 1p
 rpace pace 0 1meg
 .option trtol=1

@@ -345,23 +345,18 @@ Known limitations
 - The photodiode is a bench model (a kit junction, two MIM units and a
   current source for light), so the dark level and the light calibration
   hold for that model only.
-- At ff_hot under mismatch the comparator remembers a marginal decision:
-  in the two-comparator block deck, 17 of 60 threshold pairs of 30 samples
-  set and released more than 2 mV apart, up to 20.8 mV, depending on the
-  previous frame's difference. The threshold rows, which run without
-  mismatch, and the spread at ss_cold do not see it
-  (``doc/design_notes.rst``).
-- The frame bench paces its time step at 5 MHz, which leaves up to about
-  2.5 mV of numerical error in a threshold. The min comparator's threshold
-  at ff_hot lies within that error of the 60 mV limit.
+- The min comparator reads about 5 mV above its schematic, because INN's
+  gate contacts couple onto PAIR_N and TAIL four times as much as INP's.
+  At ff_hot it reads up to about 59.6 mV with the bounds near the bottom of
+  the window, inside the 60 mV limit but above the 58 mV design target.
+- With the bounds near the bottom of the window at ff_hot the frame bench
+  repeats a threshold to about 0.7 mV only, and elsewhere to 0.3 mV.
 - The update injection is negative at every corner, -0.65 mV at worst at
   the crossed corner ss, 1.62 V, 0 C with the capacitors low
   (``runs/crossed.txt``), because V_P's fall after BUFFER_ON still reaches
   the bound. The update dummy on BOUND triples the junctions there, so a
   spread that moves all p+ or all n+ diffusions together by 10 % would
   drift a bound about 18 mV in 1.1 s at ff_hot.
-- The pixel idles at about 120 pA at tt, most of it in the comparators'
-  logic, whose leakage has not been traced.
 - The false-hot rate uses noise on V_P estimated from ``.noise``, without
   the comparator's own decision noise, and thresholds from the block deck,
   which reads up to about 4 mV from the frame bench.

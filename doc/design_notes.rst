@@ -171,9 +171,14 @@ Cell bench steps during a decision
    54 mV, which cost a hot update and gave 9 frames to clear the step up
    against the model's 4 (CI's ``signoff run`` of this version, extracted
    leaves; ``model_agreement`` failed with a clear error of 5).
-   Fix: a 5 MHz pace under ``trtol=1`` runs while COMPARE is high and about
-   200 ns after it falls, as in the offset bench. The same run then cleared
-   in 4 frames each way with no false flag, in 87 s against 123 s.
+   Fix: a pace under ``trtol=1`` runs while COMPARE is high and about
+   200 ns after it falls. At 5 MHz the same run cleared in 4 frames each way
+   with no false flag, but the next clean-clone run of CI missed the flag of
+   frame 60 at ff_hot, 5 mV past the min comparator's threshold, and counted
+   5 frames down against the model's 4 (``model_agreement`` at its limit of
+   1). That run's deck at 20 MHz, and at 5 MHz with reltol 1e-4, flagged
+   frame 60 and counted 4. The pace is 20 MHz, at the bench's reltol of
+   1e-3, and a run takes about 2 minutes.
 
 Operating point of the floating bounds
    Cause: BOUND and the C1 node have no DC path by design, so ngspice finds

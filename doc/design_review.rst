@@ -255,3 +255,91 @@ row says otherwise.
        with ``alter``. The set and release searches interleave, so a run
        takes 17 to 22 frames, about 50 s alone.
      - CI's wall time in the README (1725 s for ``make check``).
+
+Review of the third cut
+-----------------------
+
+The third cut (every leaf and the pixel drawn, the model, the controller's
+benches and flow, four planted faults) met every row, but several rows passed
+by less than their own bench's error (cases H1 to H6). The plan's "Margins"
+section then set design targets tighter than the limits, and each target is
+now a project row of its own. The runs named below are on the extracted
+leaves unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - Under mismatch at ff_hot the block deck put set and release thresholds
+       up to 20.8 mV apart in 13 of 48 comparators, and the outcome of a
+       decision seemed to depend on the frame before it.
+     - Serious
+     - No node carries a decision into the next frame. The spread was the
+       time step: the deck's pace ended at 9.8 us, and across a step of up
+       to 66 ns before COMPARE fell a latch could settle on either side. The
+       block deck now paces the whole window through the fall of COMPARE at
+       50 MHz under ``trtol=1``. The comparator is unchanged for this case.
+     - The project row ``threshold_memory`` holds the worse comparator's set
+       less release threshold of each false-hot sample to 2 mV at ss_cold
+       and ff_hot (30 samples each). Design notes, "Decisions that seemed
+       to remember the previous frame".
+   * - H2
+     - The frame bench's error at ff_hot (about 0.35 mV) was as large as the
+       window row's margin.
+     - Moderate
+     - The offset bench paces at 5 MHz under ``trtol=1`` and bisects in
+       eight steps (0.21 mV). A second miss of a narrow bracket counts as a
+       step, so that a search cannot stall.
+     - ``signoff sim ... offset --at pace=5e6,5e7`` at tt, ss_cold and
+       ff_hot, both directions, three levels. Design notes, "Pace of the
+       offset bench".
+   * - H3
+     - Minimum-length pfets in the static gates leaked 177 pA at tt, half of
+       the frame's energy.
+     - Moderate
+     - The comparator's SET and CLEAR inverters draw from a supply that an
+       hvt pfet on CLK_B switches off while CLK is low, and its output latch
+       hold pfets are 0.5 um long. The memory's HOLD and OUTER inverters
+       have 0.5 um pfets, and the pfets that are on at idle are hvt.
+     - Project rows ``idle_current`` (30 pA at tt) and ``energy_target``
+       (25 pJ at 15 fps), with ``decision_time`` at every corner. Design
+       notes, "Comparator leakage", "Idle leakage of the local gates" and
+       "Follower current below 0.8 uA".
+   * - H4
+     - The drawn min comparator read 5 to 6 mV above its schematic, because
+       INN's wiring couples about four times as much onto PAIR_N and TAIL
+       as INP's.
+     - Moderate
+     - Not mended yet. The coupling follows the finger count (four INN
+       gate contacts against one INP contact and three dummies on VSS).
+     - Project rows ``threshold_centred`` and ``threshold_centred_window``
+       (42 to 58 mV), listed in ``signoff/pending`` with their figures.
+       The limit rows ``threshold_mean`` and ``threshold_window`` hold.
+   * - H5
+     - The update injection missed its row at a crossed corner (-1.128 mV
+       at ss, 1.62 V, 0 C, passives low).
+     - Moderate
+     - An lvt pfet dummy with source and drain on BOUND, gated by UPDATE_B
+       with the inner pfet, returns the charge that UPDATE_B's edge couples
+       onto MID after the inner pfet opens. An nfet_g5v0d10v5 of the same
+       size with its gate on VSS adds the matching n+ junctions, so the
+       junction balance of R1 holds. Both are inside sc_memory, so the
+       injection holds whatever drives UPDATE.
+     - Project row ``alpha_injection_target`` (0.8 mV) on the extracted
+       leaves and pixel, and ``make crossed`` (``runs/crossed.txt``).
+   * - H6
+     - CI's wall time depended on the machine by a factor of 2.4.
+     - Moderate
+     - The block deck, the offset bench and the cell bench bound their steps
+       only through each decision and the reset after it, and the block
+       deck runs at 20 MHz, where 50 MHz cost 40 % more for the same
+       thresholds. ``make check`` times each configuration, and
+       ``benches/runtimes.tcl`` sums each bench's runs.
+     - The README gives each configuration's wall and CPU time and each
+       bench's summed run time, from ``benches/runtimes.tcl``.
