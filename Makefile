@@ -170,16 +170,32 @@ crossed: tools netlists layout
 	@cat runs/crossed.txt
 
 # Sign off each configuration, with its wall and CPU time and the run time of each bench
-CONFIGS := $(CONFIG) signoff/frontend.toml signoff/sc_memory.toml signoff/comparator.toml signoff/begzone_pixel.toml
+# The drawn configurations run beside the long one, each into its own log,
+# which is printed once it ends.
+DRAWN_CONFIGS := signoff/frontend.toml signoff/sc_memory.toml signoff/comparator.toml signoff/begzone_pixel.toml
 signoff: tools netlists rtl layout
 	@echo "make: signoff/pending lists what is not met or not built yet:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@pids=""; for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( TIMEFORMAT="make: signoff run $$config took %0R s of wall time and %0U s user and %0S s system CPU time"; \
+	    time signoff run $$config ) > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	echo "signoff run $(CONFIG)"; \
+	TIMEFORMAT="make: signoff run $(CONFIG) took %0R s of wall time and %0U s user and %0S s system CPU time"; \
+	time signoff run $(CONFIG) || status=1; \
+	tclsh benches/runtimes.tcl build/signoff/$$(basename $(CONFIG) .toml) || status=1; \
+	set -- $$pids; \
+	for config in $(DRAWN_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$1 || status=1; shift; \
 	  echo "signoff run $$config"; \
-	  TIMEFORMAT="make: signoff run $$config took %0R s of wall time and %0U s user and %0S s system CPU time"; \
-	  time signoff run $$config || exit 1; \
-	  tclsh benches/runtimes.tcl build/signoff/$$(basename $$config .toml) || exit 1; \
-	done
+	  cat build/signoff/$$name.log; \
+	  tclsh benches/runtimes.tcl build/signoff/$$name || status=1; \
+	done; \
+	exit $$status
 
 # Draw the datasheet's plots
 # The step, drift and threshold plots read the runs of make check and make
