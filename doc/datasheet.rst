@@ -181,8 +181,9 @@ Drift and thresholds
 .. image:: plots/drift.png
    :alt: Both bounds over a 1.1 s hold at ff_hot
 
-A held bound drifts by 1.3 mV at most over 1.1 s at ff_hot, because the
-inner switch's n+ and p+ drains on the bound leak about equally at 70 C.
+A held bound drifts by 4.1 mV at most over 1.1 s at ff_hot, because the n+
+and p+ diffusions on the bound (the inner switch and its update dummy) leak
+about equally at 70 C.
 The plot is drawn by ``doc/plots/drift.py`` from the hold bench at ff_hot
 in CI's run (extracted leaves).
 
@@ -198,145 +199,170 @@ Results
 -------
 
 Every figure below is from CI's ``signoff run`` on a clean clone of this
-version (``make check``), except where the last column names another run.
-"All three" means tt, ss_cold and ff_hot. The threshold spread of the
-200-sample run outside CI is in ``runs/offset_200.txt``: mean +/- 3 sigma
-from 32.6 to 64.1 mV, with sigmas of 4.15 mV (max comparator) and 4.39 mV
-(min comparator), on the extracted leaves.
+version (``make check``). The rows above the dark frame's are the
+specification's, and the rest are the project's own, the last six
+holding the design targets that leave each figure room beyond its bench's
+own error. The margin is the distance from the worst figure to its nearest
+limit. The two threshold targets are missed at ff_hot and stand in
+``signoff/pending``. The 200-sample threshold run outside CI,
+``runs/offset_200.txt``, was recorded on the previous version of the
+comparator, before its leakage was cut and the offset bench repaced: mean
++/- 3 sigma from 32.6 to 64.1 mV, with sigmas of 4.15 mV (max comparator)
+and 4.39 mV (min comparator), on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 18 18 16
+   :widths: 34 14 22 14 16
 
    * - Row
      - Limit
      - Result
-     - Corners
+     - Margin
      - From
    * - alpha, 300 mV difference, both signs
      - 0.36 to 0.44
-     - 0.393 to 0.404
-     - all three
+     - 0.390 to 0.401
+     - 0.030
      - extracted leaves
-   * - Bound drift over a 1.1 s hold
+   * - Bound drift, 1.1 s hold at ff_hot
      - 12 mV at most
-     - 1.27 mV
-     - ff_hot
+     - 2.80 and 4.11 mV
+     - 7.9 mV
      - extracted leaves
-   * - C1 error 8 us after the buffer turns on, 500 mV span
+   * - C1 error 8 us after buffer on, 500 mV span, ss_cold
      - 2 mV at most
      - 0.002 mV
-     - ss_cold
+     - 2.0 mV
      - extracted leaves
-   * - Follower current while pulsed on
+   * - Follower current while on
      - 1 uA at most
-     - 0.806 to 0.817 uA
-     - all three
+     - 0.806 to 0.818 uA
+     - 0.18 uA
      - extracted leaves
    * - Comparator threshold, no mismatch
      - 40 to 60 mV
-     - 44.7 to 58.8 mV
-     - all three
-     - extracted leaves
-   * - Comparator threshold, no mismatch
-     - 40 to 60 mV
-     - 44.8 to 58.3 mV
-     - all three
-     - extracted pixel
-   * - Threshold mean +/- 3 sigma, 30 samples
+     - 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel
+     - 1.5 mV; 1.6 mV
+     - extracted leaves, extracted pixel
+   * - Threshold mean +/- 3 sigma, 30 samples, ss_cold
      - 25 to 75 mV
-     - 33.1 to 63.3 mV
-     - ss_cold
+     - 34.2 to 62.8 mV
+     - 9.2 mV
      - extracted leaves
-   * - False flags in 20 steady frames, whole cell
-     - 0
-     - 0
-     - all three, 1.62 and 1.98 V
+   * - Whole cell at tt: false flags, frames to clear up / down
+     - 0; 1 to 10
+     - 0; 4 / 4
+     - 0; 3 frames
      - extracted leaves, controller RTL
-   * - Frames to clear a 300 mV step up / down
-     - 1 to 10
-     - 4 / 4
-     - all three, 1.62 and 1.98 V
+   * - Whole cell at every corner, 1.62 V and 1.98 V
+     - as above
+     - 0 false flags, 4 frames each way at all six
+     - 0; 3 frames
      - extracted leaves, controller RTL
    * - Up and down clearing counts (stretch)
      - 1 frame at most
      - 0
-     - all three
+     - 1 frame
      - extracted leaves
-   * - Energy a frame, 15 / 30 fps
+   * - Energy a frame at tt, 15 and 30 fps
      - 40 pJ at most
-     - 39.2 / 28.9 pJ
-     - tt
+     - 18.99 and 18.38 pJ
+     - 21.0 pJ
      - extracted leaves
    * - Model against transistors, frames to clear
      - 1 frame at most
-     - 0
-     - all three
-     - model and extracted leaves
-   * - False-hot rate, 15 fps, 30 samples (stretch)
+     - 0 at every corner (4 and 4 frames both)
+     - 1 frame
+     - model, extracted leaves
+   * - False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch)
      - 1e-4 at most
-     - 0
-     - ss_cold, ff_hot
+     - 0 in 10,000 frames of every sample
+     - 1e-4
      - model
-   * - Controller bench failures around the model
+   * - Controller bench around the model, failures
      - 0
      - 0
-     - none (RTL)
+     - 0
      - RTL
    * - Controller outputs unknown after reset
      - 0
      - 0
-     - none (RTL)
+     - 0
      - RTL
-   * - Controller setup and hold slack, 5 % derate
+   * - Controller slack at the slow and fast corners, 5 % derate
      - 0 ns at least
+     - 0.113 ns (hold at the fast corner)
      - 0.113 ns
-     - ss and ff Liberty
      - routed layout
    * - Controller routing and antenna violations
      - 0
      - 0
-     - none
+     - 0
      - routed layout
-   * - Dark frame, PD at the read, 15 fps
+   * - Dark frame at ff_hot and 15 fps, PD at the read
      - 0.5 V at least
      - 0.522 V
-     - ff_hot
+     - 0.022 V
      - extracted frontend
-   * - Drift with one junction's current 10 % off
+   * - Drift with one junction's current 10 % off, ff_hot
      - 12 mV at most
-     - 7.5 mV
-     - ff_hot
+     - 8.8 and 10.3 mV
+     - 1.7 mV
      - extracted leaves
-   * - Update injection beyond alpha times the distance
+   * - Bound move at an update beyond alpha times its distance to the sampled V_P
      - within 1 mV
-     - -0.88 to -0.09 mV
-     - all three
-     - extracted leaves
-   * - Update injection beyond alpha times the distance
-     - within 1 mV
-     - -0.94 to -0.11 mV
-     - all three
-     - extracted pixel
-   * - Step seen at V_P in the whole-cell bench
+     - -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel
+     - 0.46 mV; 0.39 mV
+     - extracted leaves, extracted pixel
+   * - Step seen at V_P in the cell bench
      - 290 to 310 mV
      - 299.6 to 301.0 mV
-     - all three
+     - 9.0 mV
      - extracted leaves
-   * - Threshold with the bounds near the bottom and top of the window
+   * - Threshold with the bounds near the bottom and the top of the window
      - 40 to 60 mV
-     - 44.4 to 59.8 mV
-     - all three
+     - 44.5 to 59.6 mV (59.6 mV for the min comparator at ff_hot with the bounds near the bottom)
+     - 0.43 mV
      - extracted leaves
-   * - Threshold hysteresis
+   * - Threshold hysteresis, set less release threshold
      - 2 mV at most
-     - 0.06 to 0.44 mV
-     - all three
+     - 0.03 to 0.23 mV
+     - 1.77 mV
      - extracted leaves
    * - Decision from idle, 5 mV past either threshold
      - 500 ns at most
-     - 287 to 318 ns
-     - all three
+     - 290 to 327 ns
+     - 173 ns
+     - extracted leaves
+   * - Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot
+     - 2 mV at most
+     - 0 to 0.51 mV
+     - 1.49 mV
+     - extracted leaves, block deck
+   * - Bound move at an update, design target
+     - within 0.8 mV
+     - -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel
+     - 0.26 mV; 0.19 mV
+     - extracted leaves, extracted pixel
+   * - Idle current of the pixel at tt
+     - 30 pA at most
+     - 10.7 pA
+     - 19.3 pA
+     - extracted leaves
+   * - Energy a frame at tt and 15 fps, design target
+     - 25 pJ at most
+     - 18.99 pJ
+     - 6.0 pJ
+     - extracted leaves
+   * - Comparator threshold without mismatch, design target
+     - 42 to 58 mV
+     - 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel
+     - missed by 0.47 mV; 0.37 mV
+     - extracted leaves, extracted pixel
+   * - Threshold with the bounds near either end of the window, design target
+     - 42 to 58 mV
+     - 44.5 to 59.6 mV
+     - missed by 1.57 mV
      - extracted leaves
 
 Known limitations

@@ -470,6 +470,15 @@ CI over 30 minutes
    inside ``signoff run``, and the model bench runs those three simulations
    side by side. The next clean-clone run took 1725 s.
 
+CI over 25 minutes
+   Cause: the repaced block deck, offset bench and cell bench took the
+   clean-clone ``make check`` to 1552 s, of which the four drawn
+   configurations, run one after another once ``signoff/begzone.toml`` had
+   ended, took about 4 minutes of wall time for under 25 minutes of CPU.
+   Fix: they run beside ``signoff/begzone.toml``, whose cores are idle in
+   its last minutes, and print their logs once it ends. The next
+   clean-clone run took 1467 s.
+
 Time step during a decision
    Cause: the two-comparator block deck (``benches/threshold.sp``) at
    ff_hot gave thresholds that moved by up to 2.5 mV between a 5 MHz and a

@@ -287,8 +287,8 @@ leaves unless a row says otherwise.
        50 MHz under ``trtol=1``. The comparator is unchanged for this case.
      - The project row ``threshold_memory`` holds the worse comparator's set
        less release threshold of each false-hot sample to 2 mV at ss_cold
-       and ff_hot (30 samples each). Design notes, "Decisions that seemed
-       to remember the previous frame".
+       and ff_hot (30 samples each), 0.51 mV at worst in CI's run. Design
+       notes, "Decisions that seemed to remember the previous frame".
    * - H2
      - The frame bench's error at ff_hot (about 0.35 mV) was as large as the
        window row's margin.
@@ -332,7 +332,9 @@ leaves unless a row says otherwise.
        junction balance of R1 holds. Both are inside sc_memory, so the
        injection holds whatever drives UPDATE.
      - Project row ``alpha_injection_target`` (0.8 mV) on the extracted
-       leaves and pixel, and ``make crossed`` (``runs/crossed.txt``).
+       leaves and pixel (-0.61 mV at worst, CI's run), and ``make crossed``
+       (``runs/crossed.txt``, -0.66 mV at worst). The hold rows at ff_hot
+       read 4.1 mV and 10.3 mV with one junction 10 % off.
    * - H6
      - CI's wall time depended on the machine by a factor of 2.4.
      - Moderate
@@ -342,4 +344,7 @@ leaves unless a row says otherwise.
        thresholds. ``make check`` times each configuration, and
        ``benches/runtimes.tcl`` sums each bench's runs.
      - The README gives each configuration's wall and CPU time and each
-       bench's summed run time, from ``benches/runtimes.tcl``.
+       bench's summed run time, from ``benches/runtimes.tcl``: ``make
+       check`` took 1467 s on a clean clone on 8 cores, 10,601 s of CPU in
+       ``signoff/begzone.toml``. The slower machine of the previous review
+       was not available, so the 30-minute target there is not shown.

@@ -36,50 +36,81 @@ The three leaves and the whole pixel are drawn. Every transistor figure of
 `signoff/begzone.toml` is from the extracted leaves, with the wire loads
 between them read from the pixel's extraction; the pixel's own
 configuration extracts it whole. The model row compares the real-number
-model with those transistors, and the false-hot rate is the model's. All
-five configurations end SIGNOFF PASS, and all four planted faults are caught.
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, the
-timing and the whole table.
+model with those transistors, and the false-hot rate is the model's. The
+three leaf configurations end SIGNOFF PASS. `signoff/begzone.toml` and
+`signoff/begzone_pixel.toml` end SIGNOFF OPEN, because the threshold of the
+min comparator at ff_hot misses its 58 mV design target (a project row,
+listed in `signoff/pending`) while every limit of the specification holds.
+All four planted faults are caught. The margin column gives the distance
+from the worst figure to its nearest limit. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), has the ports, the timing and the
+whole table.
 
 ![Frames around a 300 mV step, transistors and model](doc/plots/step.png)
 
-| Row | Limit | Result | From |
-|---|---|---|---|
-| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.393 to 0.404 | extracted leaves |
-| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.27 mV | extracted leaves |
-| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | extracted leaves |
-| Follower current while on | 1 uA at most | 0.806 to 0.817 uA | extracted leaves |
-| Comparator threshold, no mismatch | 40 to 60 mV | 44.7 to 58.8 mV; 44.8 to 58.3 mV on the extracted pixel | extracted leaves, extracted pixel |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 33.1 to 63.3 mV | extracted leaves |
-| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 | extracted leaves, controller RTL |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six | extracted leaves, controller RTL |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 | extracted leaves |
-| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 39.2 and 28.9 pJ | extracted leaves |
-| Model against transistors, frames to clear | 1 frame at most | 0 at every corner (4 and 4 frames both) | model, extracted leaves |
-| False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample | model |
-| Controller bench around the model, failures | 0 | 0 | RTL |
-| Controller outputs unknown after reset | 0 | 0 | RTL |
-| Controller slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | routed layout |
-| Controller routing and antenna violations | 0 | 0 | routed layout |
+| Row | Limit | Result | Margin | From |
+|---|---|---|---|---|
+| alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.390 to 0.401 | 0.030 | extracted leaves |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 2.80 and 4.11 mV | 7.9 mV | extracted leaves |
+| C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | 2.0 mV | extracted leaves |
+| Follower current while on | 1 uA at most | 0.806 to 0.818 uA | 0.18 uA | extracted leaves |
+| Comparator threshold, no mismatch | 40 to 60 mV | 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel | 1.5 mV; 1.6 mV | extracted leaves, extracted pixel |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 34.2 to 62.8 mV | 9.2 mV | extracted leaves |
+| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 | 0; 3 frames | extracted leaves, controller RTL |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six | 0; 3 frames | extracted leaves, controller RTL |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 | 1 frame | extracted leaves |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 18.99 and 18.38 pJ | 21.0 pJ | extracted leaves |
+| Model against transistors, frames to clear | 1 frame at most | 0 at every corner (4 and 4 frames both) | 1 frame | model, extracted leaves |
+| False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample | 1e-4 | model |
+| Controller bench around the model, failures | 0 | 0 | 0 | RTL |
+| Controller outputs unknown after reset | 0 | 0 | 0 | RTL |
+| Controller slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | 0.113 ns | routed layout |
+| Controller routing and antenna violations | 0 | 0 | 0 | routed layout |
 
-The project adds rows of its own from its design review:
+The project adds rows of its own from its design reviews. The last six hold
+the design targets that leave each figure room beyond its bench's own error,
+tighter than the limits above.
 
-| Row | Limit | Result | From |
-|---|---|---|---|
-| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | extracted frontend |
-| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.5 mV | extracted leaves |
-| Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.88 to -0.09 mV; -0.94 to -0.11 mV on the extracted pixel | extracted leaves, extracted pixel |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | extracted leaves |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.4 to 59.8 mV (59.8 mV for the min comparator at ff_hot with the bounds near the bottom) | extracted leaves |
-| Threshold hysteresis, set less release threshold | 2 mV at most | 0.06 to 0.44 mV | extracted leaves |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | 287 to 318 ns | extracted leaves |
+| Row | Limit | Result | Margin | From |
+|---|---|---|---|---|
+| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | 0.022 V | extracted frontend |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 8.8 and 10.3 mV | 1.7 mV | extracted leaves |
+| Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel | 0.46 mV; 0.39 mV | extracted leaves, extracted pixel |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | 9.0 mV | extracted leaves |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.5 to 59.6 mV (59.6 mV for the min comparator at ff_hot with the bounds near the bottom) | 0.43 mV | extracted leaves |
+| Threshold hysteresis, set less release threshold | 2 mV at most | 0.03 to 0.23 mV | 1.77 mV | extracted leaves |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 290 to 327 ns | 173 ns | extracted leaves |
+| Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot | 2 mV at most | 0 to 0.51 mV | 1.49 mV | extracted leaves, block deck |
+| Bound move at an update, design target | within 0.8 mV | -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel | 0.26 mV; 0.19 mV | extracted leaves, extracted pixel |
+| Idle current of the pixel at tt | 30 pA at most | 10.7 pA | 19.3 pA | extracted leaves |
+| Energy a frame at tt and 15 fps, design target | 25 pJ at most | 18.99 pJ | 6.0 pJ | extracted leaves |
+| Comparator threshold without mismatch, design target | 42 to 58 mV | 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel | missed by 0.47 mV; 0.37 mV | extracted leaves, extracted pixel |
+| Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 44.5 to 59.6 mV | missed by 1.57 mV | extracted leaves |
 
-In the CI run of this version `make check` took 1725 s of wall time on
-8 cores: 1222 s in the specification's benches of `signoff/begzone.toml`,
-194 s in its four planted faults and about 4 minutes in the four drawn
-configurations. Two earlier runs of the same benches took 1774 s and
-1957 s, before the flow and the dark frame moved inside `signoff run` and
-the model bench ran its long runs side by side.
+In the CI run of this version `make check` took 1467 s of wall time on this
+8-core machine. `signoff run` of `signoff/begzone.toml` took 1446 s of wall
+time and 10,601 s of CPU time, and the four drawn configurations, which ran
+beside it, took 1,417 s of CPU time in all. The table gives the run time of
+each bench, summed over its runs by `benches/runtimes.tcl`, from the clean-clone
+run before this one, in which the configurations ran one after another
+(`make check` 1552 s). Each ngspice run has one thread, so these sums come
+near the CPU time, except for the model bench, which runs its three
+simulations side by side. The review of the previous version saw the same
+benches take 2.4 times as long on another 8-core machine.
+
+| Configuration and bench | Runs | Summed run time (s) |
+|---|---|---|
+| `begzone`: offset | 78 | 4635 |
+| `begzone`: falsehot | 60 | 1831 |
+| `begzone`: cell (runs and their frame tables) | 18 | 1349 |
+| `begzone`: model | 3 | 533 |
+| `begzone`: alpha, hold, settle, energy, dark | 15 | 395 |
+| `begzone`: flow and logic | 2 | 84 |
+| `begzone`: the four planted faults | 40 | 591 |
+| `begzone_pixel`: offset and alpha | 12 | 615 |
+| `comparator`: offset | 6 | 377 |
+| `sc_memory`: alpha | 6 | 289 |
+| `frontend`: settle | 2 | 36 |
 
 The planted faults, each a patch under `tests/faults/` that `signoff`
 applies to a copy:
@@ -95,13 +126,16 @@ Runs recorded outside CI:
 
 - `make offset-200` (`runs/offset_200.txt`, each sample in
   `runs/offset_200.csv`): 200 mismatch samples at ss_cold on the extracted
-  leaves. The max comparator's threshold has a mean of 45.1 mV and a sigma
-  of 4.15 mV, the min comparator's 50.9 mV and 4.39 mV, so mean +/- 3 sigma
-  spans 32.6 to 64.1 mV. All 400 runs gave a figure.
-- `make crossed` (`runs/crossed.txt`): the leaves' shortest benches at ss,
-  1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff, 1.98 V, 70 C with
-  passives high. Every row holds there. The update injection reads -0.65 mV
-  at worst, for a bound written above the sample at the first.
+  leaves, recorded on the previous version of the comparator, before its
+  leakage was cut and the offset bench repaced. The max comparator's
+  threshold had a mean of 45.1 mV and a sigma of 4.15 mV, the min
+  comparator's 50.9 mV and 4.39 mV, so mean +/- 3 sigma spanned 32.6 to
+  64.1 mV. All 400 runs gave a figure. It has not been run on this version.
+- `make crossed` (`runs/crossed.txt`, this version): the leaves' shortest
+  benches at ss, 1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff,
+  1.98 V, 70 C with passives high. Every row holds there. The update
+  injection reads -0.66 mV at worst (ss, 1.62 V, 0 C, passives low), and the
+  thresholds span 43.0 to 58.2 mV.
 
 The known weak points are listed in the datasheet and, with their causes,
 in `doc/design_notes.rst`. Everything that is not met stands in
@@ -137,8 +171,11 @@ Build everything and run every check that CI runs:
 the controller, runs the Icarus tests, the logic bench, the model, the
 synthesis check and the tcltest tests, and then `signoff run` on each
 configuration in `signoff/`, whose flow and dark benches run the
-controller's flow and the dark frame. `make plots`
-draws the datasheet's plots.
+controller's flow and the dark frame. The four drawn configurations run
+beside `signoff/begzone.toml`, and their logs are printed once it ends.
+After each configuration it prints the wall and CPU time of its
+`signoff run` and the run time of each bench, summed over the bench's runs
+by `benches/runtimes.tcl`. `make plots` draws the datasheet's plots.
 `make offset-200` records the 200-sample threshold run in
 `runs/offset_200.txt` and `runs/offset_200.csv` (about 6 CPU-hours), and
 `make crossed` the crossed corners in `runs/crossed.txt`; CI runs neither.
