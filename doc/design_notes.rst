@@ -44,8 +44,8 @@ Follower current below 0.8 uA
    C1's error at ss_cold stayed at 0.003 mV or less (settle bench). The
    window moves down with V_SG by about 35 mV at ss_cold for each 0.2 uA,
    and at ff_hot with the bounds near the bottom the min comparator read
-   59.2 and 58.7 mV at 0.6 and 0.4 uA against about 59.5 mV at 0.8 uA, while
-   its decision took 365 and 399 ns against 342 ns (offset bench). Every
+   59.2 and 58.7 mV at 0.6 and 0.4 uA against 59.6 mV at 0.8 uA in CI's
+   run, while its decision took 365 and 399 ns (offset bench). Every
    run was ``signoff sim`` on the extracted leaves with the bench bias's
    ``follower_current`` set by ``--at``. The noise estimate and the cell
    rows were not rerun at the lower currents, and the pixel already meets
