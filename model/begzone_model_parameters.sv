@@ -20,9 +20,10 @@ package begzone_model_parameters;
   endfunction
 
   // Default of each name, in the order above
-  // The defaults are the measured figures of the README's results: alpha
-  // 0.389 to 0.407, update injection -0.79 to -0.06 mV, 1.32 mV of drift in
-  // 1.1 s at ff_hot, thresholds near 50 mV with 0.08 to 0.41 mV of hysteresis.
+  // The defaults are round figures near those measured before the update
+  // dummy and the leakage cut: alpha 0.389 to 0.407, update injection -0.79
+  // to -0.06 mV, 1.32 mV of drift in 1.1 s at ff_hot, thresholds near 50 mV
+  // with 0.08 to 0.41 mV of hysteresis. The benches replace them.
   // The hold bench gives the drift as a magnitude, so both bounds drift
   // toward the middle of the band, the sign that narrows it.
   function automatic real default_value(input int index);

@@ -227,8 +227,9 @@ from `/proc/self/cmdline`, and on a system without `/proc` it stops.
 | `step_mv` | mV | 300 | size of the step stimulus's steps |
 | `steady_frames` | | 10000 | steady frames of the steady stimulus, after 12 learning frames |
 
-The defaults are round figures near the measured ones, and the model and
-false-hot benches replace them with the figures of their own block runs.
+The defaults are round figures near those measured before the update dummy
+and the leakage cut, and the model and false-hot benches replace them with
+the figures of their own block runs.
 The default drifts carry both bounds toward the middle of the band, which
 narrows it. With these defaults the model clears the
 300 mV step in 4 frames each way, raises no flag on the 1 mV a frame ramp,
