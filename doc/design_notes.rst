@@ -476,8 +476,8 @@ CI over 25 minutes
    configurations, run one after another once ``signoff/begzone.toml`` had
    ended, took about 4 minutes of wall time for under 25 minutes of CPU.
    Fix: they run beside ``signoff/begzone.toml``, whose cores are idle in
-   its last minutes, and print their logs once it ends. The next
-   clean-clone run took 1467 s.
+   its last minutes, and print their logs once it ends. The next two
+   clean-clone runs took 1467 and 1463 s.
 
 Time step during a decision
    Cause: the two-comparator block deck (``benches/threshold.sp``) at

@@ -345,6 +345,6 @@ leaves unless a row says otherwise.
        ``benches/runtimes.tcl`` sums each bench's runs.
      - The README gives each configuration's wall and CPU time and each
        bench's summed run time, from ``benches/runtimes.tcl``: ``make
-       check`` took 1467 s on a clean clone on 8 cores, 10,601 s of CPU in
+       check`` took 1463 s on a clean clone on 8 cores, 10,811 s of CPU in
        ``signoff/begzone.toml``. The slower machine of the previous review
        was not available, so the 30-minute target there is not shown.

@@ -87,10 +87,10 @@ tighter than the limits above.
 | Comparator threshold without mismatch, design target | 42 to 58 mV | 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel | missed by 0.47 mV; 0.37 mV | extracted leaves, extracted pixel |
 | Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 44.5 to 59.6 mV | missed by 1.57 mV | extracted leaves |
 
-In the CI run of this version `make check` took 1467 s of wall time on this
-8-core machine. `signoff run` of `signoff/begzone.toml` took 1446 s of wall
-time and 10,601 s of CPU time, and the four drawn configurations, which ran
-beside it, took 1,417 s of CPU time in all. The table gives the run time of
+In the CI run of this version `make check` took 1463 s of wall time on this
+8-core machine. `signoff run` of `signoff/begzone.toml` took 1440 s of wall
+time and 10,811 s of CPU time, and the four drawn configurations, which ran
+beside it, took 1,623 s of CPU time in all. The table gives the run time of
 each bench, summed over its runs by `benches/runtimes.tcl`, from the clean-clone
 run before this one, in which the configurations ran one after another
 (`make check` 1552 s). Each ngspice run has one thread, so these sums come
