@@ -40,10 +40,11 @@ xdrive_compare COMPARE_IN 0 0 DRIVE DRIVE COMPARE sky130_fd_sc_hd__buf_2
 * Bound the time step through each decision and the reset after it
 * A 0.3 V swing at 20 MHz on a bench capacitor, under a tight truncation
 * tolerance, holds steps to about 1 ns (3 ns at most) from 8.9 to 10.3 us of
-* each frame, and gives the thresholds of 50 MHz to the bisection's step. The window must cover the fall of COMPARE. A window that ended
-* at 9.8 us left steps of up to 66 ns before that edge, across which the
-* latches could settle on either side, and under mismatch at ff_hot that
-* read as up to 20 mV of hysteresis.
+* each frame, and gives the thresholds of 50 MHz to the bisection's step.
+* The window must cover the fall of COMPARE. A window that ended at 9.8 us
+* left steps of up to 66 ns before that edge, across which the latches could
+* settle on either side, and under mismatch at ff_hot that read as up to
+* 20 mV of hysteresis.
 .param pace=2e7
 vwindow PACE_WINDOW 0 pulse(0 1 8.9u 10n 10n 1.4u {frame_time})
 bpace 0 PACE i=v(PACE_WINDOW)*0.3*2*pi*pace*1p*sin(2*pi*pace*time)
