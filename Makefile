@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := frontend sc_memory comparator begzone_pixel
 
-.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed tools model logic flow plots
+.PHONY: all netlists rtl layout sim test check clean tb-reset tb-frame synth-check signoff dark offset-200 crossed pair-match tools model logic flow plots
 all: netlists rtl layout
 
 CONFIG := signoff/begzone.toml
@@ -157,17 +157,36 @@ offset-200: tools netlists layout
 	    echo; \
 	  done | sort -t, -k2,2n -k1,1n; } > runs/offset_200.csv
 
-# Run each leaf's shortest bench at the crossed corners, outside CI
+# Run each leaf's shortest bench at the crossed corners, and the offset
+# bench at the skewed process corners, outside CI
 # Every line that signoff prints goes to runs/crossed.txt, failures too.
 CROSSED := ss_cold_rc_low ff_hot_low_supply ff_hot_rc_high
+SKEWED := fs_hot fs_hot_low_supply fs_cold_low_supply sf_hot sf_hot_low_supply sf_cold_low_supply
 crossed: tools netlists layout
 	@mkdir -p runs build/signoff
-	{ echo "Written by make crossed: settle, alpha and offset benches at the crossed corners, extracted leaves"; \
+	{ echo "Written by make crossed: settle, alpha and offset benches at the crossed corners, and the offset bench at the skewed corners, extracted leaves"; \
 	  for corner in $(CROSSED); do \
 	    signoff sim -j $(JOBS) benches/crossed.toml settle alpha offset --corner $$corner --samples 0 \
 	      --out build/signoff/crossed-$$corner 2>&1 | grep -E '^(row|settle|alpha|offset) ' || echo "crossed: signoff sim failed at $$corner"; \
+	  done; \
+	  for corner in $(SKEWED); do \
+	    signoff sim -j $(JOBS) benches/crossed.toml offset --corner $$corner --samples 0 \
+	      --out build/signoff/crossed-$$corner 2>&1 | grep -E '^(row|offset) ' || echo "crossed: signoff sim failed at $$corner"; \
 	  done; } > runs/crossed.txt
 	@cat runs/crossed.txt
+
+# Run the offset bench on the drawn comparator and on its schematic, outside CI
+# The other leaves are extracted in both runs, and benches/pair_match.tcl
+# sets each case's thresholds side by side in runs/pair_match.txt.
+pair-match: tools netlists layout
+	@mkdir -p runs build/signoff
+	set -o pipefail; signoff sim -j $(JOBS) benches/pair_match.toml offset --samples 0 \
+	  --out build/signoff/pair-match-extracted | tee build/signoff/pair-match-extracted.log
+	set -o pipefail; signoff sim -j $(JOBS) benches/pair_match.toml offset --samples 0 -D comparator_layout= \
+	  --out build/signoff/pair-match-schematic | tee build/signoff/pair-match-schematic.log
+	{ echo "Written by make pair-match: offset bench at the locked corners, extracted comparator against its schematic, other leaves extracted"; \
+	  tclsh benches/pair_match.tcl build/signoff/pair-match-extracted.log build/signoff/pair-match-schematic.log; } > runs/pair_match.txt
+	@cat runs/pair_match.txt
 
 # Sign off each configuration, with its wall and CPU time and the run time of each bench
 # The drawn configurations run beside the long one, each into its own log,

@@ -413,6 +413,103 @@ Switched supply beside LATCH_P
    track also screens both latch nodes from Q and Q_B, whose coupling to
    them fell from up to 0.026 fF to 0.002 fF.
 
+Margins of the drawn pair
+-------------------------
+
+These notes come from the offset bench on the extracted leaves
+(``signoff sim signoff/begzone.toml offset``), and from the same bench on
+scratch copies of the extracted comparator's netlist in which chosen wiring
+capacitors were changed or removed. Unless a note says otherwise the runs
+are at ff_hot with the bounds at level 0.35, where the max comparator
+(direction 1) and the min comparator (direction -1) read 54.4 and 58.5 mV
+drawn, and 52.9 and 54.4 mV with the comparator's schematic in place of its
+layout.
+
+Input coupling was not the cause
+   The first plan was to give INP the same wiring coupling onto PAIR_P and
+   TAIL as INN has onto PAIR_N and TAIL (0.37 fF each against 0.09 fF).
+   Raising INP's two couplings to INN's read 55.4 and 59.8 mV, and
+   lowering INN's to INP's read 55.5 and 59.6 mV, so neither brought the
+   min comparator down. Removing every wiring capacitor of the comparator
+   read 52.9 and 54.4 mV, exactly the schematic's figures. Removing only
+   those on PAIR_P, PAIR_N and TAIL read 53.8 and 56.4 mV, only those on the
+   latch and drain nodes 54.3 and 60.2 mV, and only those on the logic
+   54.4 and 58.5 mV. A second scratch pixel with one comparator drawn and the
+   other schematic showed that the min comparator's own drawing lifts it,
+   not the max comparator's.
+   The two comparators are one cell, but the max comparator has the
+   floating bound on its four-finger side and the min comparator on its
+   one-finger side. When TAIL falls at the start of a decision the bound's
+   gates dump their channel charge onto it, which lowers the max
+   comparator's threshold about four times as much as it raises the min
+   comparator's. The drawn pair's wiring (about 8.7 fF on each pair node
+   and 10.6 fF on TAIL) slowed the integration from 190 to 320 ns, and the
+   kick grew with it. At ss with the capacitors low the max comparator
+   read 2 mV below ss_cold (``runs/crossed.txt`` of the earlier version),
+   as a kick on a smaller bound would.
+
+Pair tracks spread apart
+   Cause: PAIR_N, TAIL and PAIR_P were redrawn 1 um apart with no shields
+   (layout only, tail at twice the current). The pair nodes' coupling to
+   TAIL fell only from 3.7 and 3.9 fF to 3.5 and 3.7 fF, because most of it
+   is between the fingers' source and drain columns, and PAIR_P's coupling
+   to VSS rose 0.65 fF above PAIR_N's. The comparators read 57.3 and 59.3 mV.
+   Fix: not kept. The tracks stay at their minimum pitch with their shields.
+
+Tail current
+   Cause: with the kick set by how long the integration takes, the tail
+   current sets the split between the two comparators. At ff_hot and
+   ss_cold (level 0.35) the max and min comparators read
+
+   ==========  =================  ==================  ============
+   Tail (nA)   ff_hot (mV)        ss_cold (mV)        Decision (ns)
+   ==========  =================  ==================  ============
+   150         54.4 and 58.5      45.0 and 50.3       290 to 327
+   300         56.4 and 58.5      47.6 and 51.5       182 to 204
+   450         57.7 and 58.7      50.2 and 51.3       139 to 158
+   600         58.4 and 58.6      52.0 and 50.4       124 to 142
+   ==========  =================  ==================  ============
+
+   The 450 and 600 nA rows are from the extracted netlist with the tail
+   mirror's width edited. More current also raises the cold end, where the
+   pair leaves weak inversion first, so the spread over temperature
+   narrows as well.
+   Fix: the tail mirror is 1.26 um wide, three times the bench's reference,
+   about 450 nA. It runs only until RUN falls, so its energy is about
+   0.1 pJ a comparator and frame.
+
+Centring
+   With the faster tail every threshold moved up about 3 mV. A cell-level
+   balance of the pair nodes' fixed loads was tried on the netlist
+   (PAIR_P's 0.47 fF of extra coupling to VSS removed): both comparators
+   fell 1.2 to 1.6 mV together, so it centres but does not narrow the band.
+   Fix: the INP finger is 2.0 um wide against 1.8 um for each INN finger,
+   which moves every threshold down 3.6 mV at ff_hot and 4.5 mV at ss_cold.
+   The offset bench on the extracted leaves then reads 45.7 to 48.1 mV at
+   ss_cold, 48.2 to 50.5 mV at tt and 53.5 to 56.2 mV at ff_hot over the
+   three bound levels, 56.7 mV for the min comparator at fs, 1.98 V, 70 C
+   with the bounds near the bottom, and 43.8 mV for the max comparator at
+   ss, 1.62 V, 0 C with the capacitors low. The final figures are in
+   ``runs/crossed.txt`` and ``runs/pair_match.txt``.
+
+Drawn comparator against its schematic
+   ``make pair-match`` runs the offset bench at tt, ss_cold and ff_hot at
+   the three bound levels, once on the extracted leaves and once with the
+   comparator's schematic in their place (``runs/pair_match.txt``). With
+   the faster tail and the wider INP finger the drawn max comparator reads
+   -2.4 to +1.6 mV from its schematic, and the drawn min comparator 3.2 to
+   4.7 mV above it, against the 1 mV asked of the pair. The schematic
+   decides in 97 to 119 ns and the drawn comparator in 137 to 177 ns. The
+   min comparator has V_P on its four-finger side. A likely cause, not
+   isolated by any run, is that V_P is kicked at the start of a decision
+   and recovers through the follower within a few tens of ns, so the
+   slower the decision, the less of that kick the min comparator sees. The
+   three attempts above (equal input coupling, spread tracks, a faster
+   tail) did not close the difference, and it stands in
+   ``signoff/pending``. Every threshold of the drawn leaves lands within 42
+   to 58 mV all the same, because the centring was made on the drawn
+   comparator.
+
 Offset bench
 ------------
 

@@ -95,12 +95,13 @@ hline m2 7.55 -6.45 7.9 0.2
 
 # Place the input pair fingers: D N N P N N D D
 # The INP finger sits on the axis, which is also the centroid of the four
-# INN fingers. The dummies fill the PAIR_P side, gate on VSS. Every finger
-# has its source on the left and its drain on the right, and every column
-# reaches the top pair track, so PAIR_P and PAIR_N cross the same tracks.
+# INN fingers, and is 2.0 um wide against 1.8 um for the others. The
+# dummies fill the PAIR_P side, gate on VSS. Every finger has its source on
+# the left and its drain on the right, and every column reaches the top pair
+# track, so PAIR_P and PAIR_N cross the same tracks.
 foreach i {1 2 3 4 5 6 7 8} role {D N N P N N D D} {
     set x [expr {($i - 4) * 1.8}]
-    device nfet_01v8 1.8 0.8 180 $x $pair
+    device nfet_01v8 [expr {$role eq "P" ? 2.0 : 1.8}] 0.8 180 $x $pair
     vline m1 [expr {$x - 0.545}] $pair 7.71 0.23
     vline m1 [expr {$x + 0.545}] $pair 7.71 0.23
     via1 [expr {$x - 0.545}] 7.0
@@ -434,8 +435,9 @@ via2 7.0 18.35
 via1 7.0 18.35
 
 # Draw the tail stack: mirror, clocked switch, run switch
-# Its gates face away from the pair, and CLK_D comes down on metal4.
-device nfet_01v8 0.42 2 90 10.2 5.855
+# Its gates face away from the pair, and CLK_D comes down on metal4. The
+# mirror is three times the bench's reference, 1.26 um wide.
+device nfet_01v8 1.26 2 90 10.2 5.855
 device nfet_01v8 0.84 0.15 90 10.2 3.9
 device nfet_01v8 0.84 0.15 90 10.2 2.7
 via1 10.2 7.0

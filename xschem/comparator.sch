@@ -13,13 +13,15 @@ C {ipin.sym} -200 -140 0 0 {name=p4 lab=INN}
 C {ipin.sym} -200 -120 0 0 {name=p5 lab=CLK}
 C {ipin.sym} -200 -100 0 0 {name=p6 lab=VBN}
 C {opin.sym} -200 -80 0 0 {name=p7 lab=Q}
-T {input pair: 1 INP finger against 4 INN fingers in weak inversion,
-so the threshold is about n kT/q ln 4, PTAT, 42 to 56 mV over corners.
-W=1.8 L=0.8: each finger's channel charge scales with L squared and
+T {input pair: 1 INP finger against 4 INN fingers near weak inversion,
+so the threshold is about n kT/q ln 3.6, 44 to 57 mV over corners.
+INP is W=2.0 against 1.8 for each INN finger, which centres the drawn
+pair within 42 to 58 mV at the skewed process corners too.
+L=0.8: each finger's channel charge scales with L squared and
 is dumped onto a floating bound when TAIL falls at the start of a
 decision, so L is kept short. 1.44 um2 a finger gives about 3.4 mV of
 Vt sigma, 3.8 mV at the input.} 0 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MINP L=0.8 W=1.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MINP L=0.8 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=PAIR_P}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
@@ -60,13 +62,15 @@ C {lab_pin.sym} 320 120 0 0 {name=l29 lab=PAIR_N}
 C {lab_pin.sym} 320 180 0 0 {name=l30 lab=TAIL}
 C {lab_pin.sym} 280 150 0 0 {name=l31 lab=INN}
 C {lab_pin.sym} 320 150 0 0 {name=l32 lab=VSS}
-T {tail: mirrors the bench bias VBN (same W and L), about 150 nA at every
-corner and supply. L=2 keeps it saturated with TAIL at 0.15 V, the
+T {tail: three times the bench bias VBN (W 1.26 against 0.42, same L),
+about 450 nA. At 150 nA a decision took 320 ns at ff_hot on the drawn
+pair, and the kick of the bound side's gate charge lowered the max
+comparator's threshold 4 mV below the min comparator's. L=2 keeps it saturated with TAIL at 0.15 V, the
 bottom of the input window at ff_hot. No capacitor on TAIL, so the pair
 conducts within a few ns of the clock.
 switch: below the mirror, driven by CLK_D so that the reset devices are
 off before the tail draws current. W=0.84 keeps its drop under 1 mV.} 0 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MTAIL L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MTAIL L=2 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} 20 450 0 0 {name=l34 lab=FOOT}
 C {lab_pin.sym} -20 420 0 0 {name=l35 lab=VBN}
