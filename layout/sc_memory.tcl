@@ -204,13 +204,13 @@ rect pdiff [expr {$cx(10) - 0.21}] [expr {$yp + 0.53}] \
 # The p dummy is gated by UPDATE_B with the inner p device and gives its
 # charge back to the bound alone as the switch opens. The n dummy's gate is
 # held at VSS, so it only adds the n+ junctions that balance the p dummy's
-# p+ junctions. Both p+ diffusions run 0.155 um past the generator's edge
-# (ad 0.1869, pd 1.73). The extracted netlist gives a device whose source
-# and drain share a net that whole net's diffusion as well, so this length
-# splits the difference between the drawn and the extracted balance.
+# p+ junctions. Both p+ sides run 0.14 um past the generator's edge (ad
+# 0.1806, pd 1.70). The extracted netlist gives each dummy the whole of
+# BOUND's diffusion of its type once more as its source, and this length
+# balances BOUND as extracted, the inner drains and the dummies counted.
 column $dummy nfet_g5v0d10v5 0.5 pfet_01v8_lvt 0.5
-foreach y [list [expr {$yp - 0.695}] [expr {$yp + 0.53}]] {
-    rect pdiff [expr {$dummy - 0.21}] $y [expr {$dummy + 0.21}] [expr {$y + 0.165}]
+foreach y [list [expr {$yp - 0.68}] [expr {$yp + 0.53}]] {
+    rect pdiff [expr {$dummy - 0.21}] $y [expr {$dummy + 0.21}] [expr {$y + 0.15}]
 }
 set tie [expr {$dummy + 0.55}]
 foreach y [list [expr {$yn - 0.395}] [expr {$yn + 0.395}] \

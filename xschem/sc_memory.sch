@@ -71,16 +71,18 @@ C {lab_pin.sym} 420 150 0 0 {name=l23 lab=BOUND}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=VDD}
 T {dummy: gated with MIP, returns its
 charge to BOUND alone as the switch opens;
-p+ sides 0.445 um long: drawn and extracted
-balance within about 1 fA each} 860 100 0 0 0.12 0.12 {}
+p+ sides 0.43 um long: BOUND balances as
+extracted, where each dummy's source takes
+the net's whole diffusion once more} 860 100 0 0 0.12 0.12 {}
 T {junction partner: gate held at VSS,
-its two n+ sides balance MDP's two p+ sides} 860 -20 0 0 0.12 0.12 {}
+n+ sides at the generator's size;
+balanced against MDP as extracted} 860 -20 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l91 lab=BOUND}
 C {lab_pin.sym} 780 0 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 820 30 0 0 {name=l93 lab=BOUND}
 C {lab_pin.sym} 820 0 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 120 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1 ad=0.1869 pd=1.73 as=0.1869 ps=1.73 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 120 0 0 {name=MDP L=0.5 W=0.42 nf=1 mult=1 ad=0.1806 pd=1.70 as=0.1806 ps=1.70 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 90 0 0 {name=l95 lab=BOUND}
 C {lab_pin.sym} 780 120 0 0 {name=l96 lab=UPDATE_B}
 C {lab_pin.sym} 820 150 0 0 {name=l97 lab=BOUND}
