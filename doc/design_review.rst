@@ -312,15 +312,21 @@ leaves unless a row says otherwise.
        notes, "Comparator leakage", "Idle leakage of the local gates" and
        "Follower current below 0.8 uA".
    * - H4
-     - The drawn min comparator read 5 to 6 mV above its schematic, because
-       INN's wiring couples about four times as much onto PAIR_N and TAIL
-       as INP's.
+     - The drawn min comparator read 5 to 6 mV above its schematic, which
+       was put down to INN's wiring coupling about four times as much onto
+       PAIR_N and TAIL as INP's.
      - Moderate
-     - Not mended yet. The coupling follows the finger count (four INN
-       gate contacts against one INP contact and three dummies on VSS).
-     - Project rows ``threshold_centred`` and ``threshold_centred_window``
-       (42 to 58 mV), listed in ``signoff/pending`` with their figures.
-       The limit rows ``threshold_mean`` and ``threshold_window`` hold.
+     - Runs on edited copies of the extracted netlist showed that the input
+       coupling is not the cause. The drawn pair's wiring slows the
+       integration, and the kick of the bound side's gates then splits the
+       two comparators. The tail runs at three times the reference (about
+       450 nA) and the INP finger is 2.0 um wide, which narrows and centres
+       the band. The drawn min comparator still reads up to 4.7 mV above its
+       schematic, after three recorded attempts.
+     - ``make pair-match`` (``runs/pair_match.txt``), listed in
+       ``signoff/pending``. Project rows ``threshold_centred`` and
+       ``threshold_centred_window`` (42 to 58 mV) in CI's run. Design notes,
+       "Margins of the drawn pair".
    * - H5
      - The update injection missed its row at a crossed corner (-1.128 mV
        at ss, 1.62 V, 0 C, passives low).

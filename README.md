@@ -177,8 +177,10 @@ After each configuration it prints the wall and CPU time of its
 `signoff run` and the run time of each bench, summed over the bench's runs
 by `benches/runtimes.tcl`. `make plots` draws the datasheet's plots.
 `make offset-200` records the 200-sample threshold run in
-`runs/offset_200.txt` and `runs/offset_200.csv` (about 6 CPU-hours), and
-`make crossed` the crossed corners in `runs/crossed.txt`; CI runs neither.
+`runs/offset_200.txt` and `runs/offset_200.csv` (about 5 CPU-hours),
+`make crossed` the crossed and skewed corners in `runs/crossed.txt`, and
+`make pair-match` the drawn comparator's thresholds beside its
+schematic's in `runs/pair_match.txt`. CI runs none of the three.
 `make plots` needs matplotlib in `python3` (`python3 -m pip install
 matplotlib`) for every plot but the layout picture.
 
