@@ -148,14 +148,14 @@ let q_last = q_last gt supply / 2
 * difference left by the writing frames
 * Test levels are set from it, so that each frame's difference at the
 * compare edge lands near its target whatever the bounds were written to.
+* The bound is read where the writing run stops, after the last update,
+* because at the last compare edge it had yet to move by that update.
 let edge = supply / 20
 meas tran input_now find v(xpixel.vp) when v(COMPARE)=$&edge rise=LAST
 if up > 0
-  meas tran bound_now find v(xpixel.vmax) when v(COMPARE)=$&edge rise=LAST
-  let residual = input_now - bound_now
+  let residual = input_now - v(xpixel.vmax)[length(time) - 1]
 else
-  meas tran bound_now find v(xpixel.vmin) when v(COMPARE)=$&edge rise=LAST
-  let residual = bound_now - input_now
+  let residual = v(xpixel.vmin)[length(time) - 1] - input_now
 end
 
 * search both thresholds, each from its own prior state of Q
@@ -163,8 +163,12 @@ end
 * that leaves Q at 1 by a test of the release threshold, so the two
 * bisections interleave with few presets. Once a bisection is done, one
 * decision 5 mV past its threshold is timed. A frame that only brings Q to
-* the state that a test needs is a preset.
-let steps = 8
+* the state that a test needs is a preset. A bisection ends once its
+* bracket is narrower than the resolution, or after ten tests.
+let resolution = 0.25e-3
+let steps = 10
+let set_done = 0
+let release_done = 0
 let set_tests = 0
 let set_misses = 0
 let set_low = 0.025
@@ -189,6 +193,8 @@ let bound_v = 0
 let failed = 0
 let retries = 0
 let trim = 0
+let drift = 0
+let search_start = frame
 let half = supply / 2
 let rising = 0.9 * supply
 let falling = 0.1 * supply
@@ -198,7 +204,7 @@ while searching > 0
   * pick the test that the present state of Q allows
   let kind = 0
   if q_last = 0
-    if set_tests < steps
+    if set_done = 0
       let kind = 1
       let difference = (set_low + set_high) / 2
     else
@@ -208,7 +214,7 @@ while searching > 0
       end
     end
   else
-    if release_tests < steps
+    if release_done = 0
       let kind = 2
       let difference = (release_low + release_high) / 2
     else
@@ -250,15 +256,22 @@ while searching > 0
   echo "frame $&frame test $&kind target_mv $&target_mv difference_mv $&measured_mv q $&q_now"
 
   * Each test frame corrects the next frame's level by how far this one
-  * missed its target, since the follower's gain is not quite one. A
-  * bisection narrows only on a test that lands inside its bracket, so the
-  * first frame after the writing frames, which can miss by tens of mV,
-  * serves to set the correction. Once the bracket is narrower than the
-  * landing error a test can keep missing it, so a second miss in a row
-  * counts as a step that leaves the bracket as it is.
+  * missed its target, since the follower's gain is not quite one, and
+  * every frame adds the bound's drift over one frame, averaged since the
+  * first search frame. Without the drift each test landed about one
+  * frame's drift short. A bisection narrows only on a test that lands
+  * inside its bracket. Once the bracket is narrower than the landing error
+  * a test can keep missing it, so a second miss in a row counts as a test
+  * that leaves the bracket as it is.
+  if frame = search_start + 1
+    let drift_origin = bound_now
+  else
+    let drift = (bound_now - drift_origin) / (frame - search_start - 1)
+  end
   if kind > 0
     let trim = trim + measured - difference
   end
+  let trim = trim - up * drift
 
   * narrow the set threshold
   let inside = (measured gt set_low) * (measured lt set_high)
@@ -280,7 +293,13 @@ while searching > 0
         let set_misses = 0
       end
     end
+    if set_high - set_low < resolution
+      let set_done = 1
+    end
     if set_tests = steps
+      let set_done = 1
+    end
+    if set_done > 0
       if set_low_seen * set_high_seen = 0
         echo "offset: no set threshold between 25 and 80 mV"
         let failed = 1
@@ -311,7 +330,13 @@ while searching > 0
         let release_misses = 0
       end
     end
+    if release_high - release_low < resolution
+      let release_done = 1
+    end
     if release_tests = steps
+      let release_done = 1
+    end
+    if release_done > 0
       if release_low_seen * release_high_seen = 0
         echo "offset: no release threshold between 25 and 80 mV"
         let failed = 1
