@@ -375,8 +375,9 @@ Known limitations
   gate contacts couple onto PAIR_N and TAIL four times as much as INP's.
   At ff_hot it reads up to about 59.6 mV with the bounds near the bottom of
   the window, inside the 60 mV limit but above the 58 mV design target.
-- With the bounds near the bottom of the window at ff_hot the frame bench
-  repeats a threshold to about 0.7 mV only, and elsewhere to 0.3 mV.
+- The frame bench stops each bisection once its bracket is narrower than
+  0.25 mV, so it gives a threshold within about 0.13 mV, and two of its
+  runs, at two paces for example, can differ by up to 0.25 mV.
 - The update injection is negative at every corner, -0.65 mV at worst at
   the crossed corner ss, 1.62 V, 0 C with the capacitors low
   (``runs/crossed.txt``), because V_P's fall after BUFFER_ON still reaches

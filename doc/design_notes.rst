@@ -491,8 +491,7 @@ Time step during a decision
    up to 36 mV from their targets.
    Fix: the block deck uses a 20 MHz pace from 8.9 to 9.8 us. The frame
    bench keeps the 5 MHz pace and its XSPICE frame pulses, whose results
-   are consistent frame to frame. Its thresholds and hysteresis carry the
-   uncertainty given under the known weak points.
+   are consistent frame to frame.
 
 Pace of the offset bench
    Cause: the frame bench paced its steps with a 10 uA current at 5 MHz
@@ -502,13 +501,84 @@ Pace of the offset bench
    100 MHz pace, and its seven bisection steps left a bracket of 0.43 mV,
    as wide as the agreement asked of it.
    Fix: the pace is a 0.3 V swing on the bench capacitor under
-   ``trtol=1``, still at 5 MHz, and the bisection takes eight steps
+   ``trtol=1``, still at 5 MHz, and the bisection took eight steps
    (0.21 mV). Every threshold without mismatch, at tt, ss_cold and ff_hot,
    in both directions and at the three bound levels, agrees within 0.27 mV
    with the same run paced at 50 MHz (``signoff sim signoff/begzone.toml
    offset --corner tt,ss_cold,ff_hot --samples 0 --at pace=5e6,5e7``,
    extracted leaves). A run takes 50 to 120 s of one core, against 160 to
    410 s at 50 MHz.
+
+Repeatability of the frame bench at ff_hot
+   Cause: the bisection's last bracket, not ngspice. The case's decks at 5
+   and at 50 MHz, each run twice through ``signoff sim``, gave the same log
+   to the byte, before the fix and after it. The bench gives the middle of its last bracket, and for
+   the set threshold at ff_hot that bracket ended 0.21 to 0.53 mV wide, and
+   1.86 mV with the bounds at 0.35 V, where eight halvings of 25 to 80 mV
+   promise 0.21 mV. The first search frame landed about 15 mV above its
+   target, because the difference left by the writing frames was read at
+   the last compare edge, before that frame's update moved the bound. Later
+   tests landed about 0.15 mV short, which is the bound's drift over one
+   frame at ff_hot. Now and then a test landed 0.6 to 1.4 mV off, and the
+   next one missed by as much the other way. In the one such frame that was
+   traced, the photodiode stood 1.75 mV above VRST as PD_RESET fell,
+   against 0.47 mV below it in the other frames, so the steps through that
+   fall set the reset level. Each of these tests cut its bracket by less
+   than half, and a narrow bracket missed twice was not cut at all. Two
+   runs whose tests land differently, as they do at two paces, then put the
+   same threshold anywhere in a bracket of about 0.5 mV. With the max
+   comparator and the bounds near the bottom of the window (``signoff sim
+   signoff/begzone.toml offset --corner ff_hot --samples 0 --at direction=1
+   --at level=0.15 --at pace=5e6,5e7``, extracted leaves) the set threshold
+   read 54.92 mV at 5 MHz and 54.84 mV at 50 MHz, and 54.69 to 55.01 mV at
+   4, 4.5, 5.5 and 6 MHz, while every one of those brackets held one
+   threshold near 54.94 mV. The 0.74 and 0.6 mV recorded for this case
+   earlier were not seen again, on this version or on the two versions
+   before the memory's update dummy, which read 54.83 to 55.10 mV at both
+   paces.
+   First attempt: the difference left by the writing frames is taken
+   against the bound where the writing run stops, after its last update,
+   and every frame adds the bound's drift to its level, averaged since the
+   first search frame. A bisection ends once its bracket is narrower than
+   0.25 mV, or after ten tests. The pace also ran from 0.8 to 1.3 us, over
+   the fall of PD_RESET and the follower's start. Most tests landed within
+   0.05 mV of their targets, the case read 55.03 and 55.02 mV at 5 and 50
+   MHz, and the two paces agreed within 0.20 mV in both directions at the
+   three bound levels. But the extra pace cost 11 % more CPU time a frame,
+   and at 4.5 MHz a test still landed 2.5 mV off with the photodiode 2.1 mV
+   above VRST as PD_RESET fell, so a finer step there does not remove the
+   reset's error.
+   Fix: the first attempt without the pace over the reset. A test that
+   lands far off costs one or two more tests, and since each bracket is
+   kept in measured differences it does not move the result. A threshold is
+   now found within 0.13 mV of the comparator's own, so two runs can differ
+   by up to 0.25 mV. The table gives the same command at ff_hot for both
+   directions and the three bound levels (extracted leaves), with the
+   previous bench at 5 MHz.
+
+   =========  =====  ===============  ===============  ==================
+   Direction  Level  Set, 5 / 50 MHz  Release, 5 / 50  Previous bench,
+                     (mV)             MHz (mV)         set / release (mV)
+   =========  =====  ===============  ===============  ==================
+   1          0.15   54.84 / 55.05    54.92 / 54.95    54.92 / 54.98
+   1          0.35   54.19 / 54.35    54.25 / 54.30    54.32 / 54.37
+   1          0.55   53.70 / 53.66    53.60 / 53.66    53.51 / 53.47
+   -1         0.15   59.29 / 59.29    59.32 / 59.33    59.57 / 59.42
+   -1         0.35   58.46 / 58.46    58.38 / 58.39    58.47 / 58.40
+   -1         0.55   57.56 / 57.70    57.71 / 57.68    57.62 / 57.71
+   =========  =====  ===============  ===============  ==================
+
+   The two paces agree within 0.21 mV, the case run again gives the same
+   logs, and it read 54.85 to 54.89 mV at 4, 4.5, 5.5 and 6 MHz. No
+   threshold moved by more than 0.29 mV from the previous bench. The
+   largest move is the min comparator's set threshold with the bounds low,
+   where the previous bench's last bracket was 0.44 mV wide and held the
+   threshold near its lower end, at about 59.39 mV. At tt and ss_cold with
+   the bounds at 0.35 V no threshold moved by more than 0.19 mV. A run
+   takes as long a frame as before, about 6 s of one core, and 17 to 24
+   search frames, 198 over the ten 5 MHz runs above against 196 with the
+   previous bench. A run needs more frames when release tests keep clearing
+   Q, since each then needs a preset.
 
 Memory
 ------
@@ -661,13 +731,6 @@ Threshold margin after extraction
    59.5 mV with the bounds near the bottom of the window on the extracted
    leaves, inside the 60 mV limit but above the 58 mV design target. Both
    design-target rows stand in ``signoff/pending``.
-
-Repeatability of the frame bench at ff_hot
-   With the bounds near the bottom of the window at ff_hot, two runs of the
-   offset bench paced at 50 MHz read the max comparator's set threshold
-   about 0.6 mV apart, and the 5 MHz run 0.74 mV from one of them (see
-   "Pace of the offset bench"). Elsewhere the paces agree within 0.27 mV.
-   A threshold there is good to about 0.7 mV.
 
 Update injection and the dummy's junctions
    The update injection reads -0.54 to -0.28 mV at the locked corners

@@ -293,12 +293,15 @@ leaves unless a row says otherwise.
      - The frame bench's error at ff_hot (about 0.35 mV) was as large as the
        window row's margin.
      - Moderate
-     - The offset bench paces at 5 MHz under ``trtol=1`` and bisects in
-       eight steps (0.21 mV). A second miss of a narrow bracket counts as a
-       step, so that a search cannot stall.
+     - The offset bench paces at 5 MHz under ``trtol=1`` and bisects until
+       its bracket is narrower than 0.25 mV, with ten tests at most. Its
+       tests land near their targets, since each frame's level allows for
+       the bound's drift and the first takes the bound after the last
+       update. A second miss of a narrow bracket counts as a test, so that
+       a search cannot stall.
      - ``signoff sim ... offset --at pace=5e6,5e7`` at tt, ss_cold and
        ff_hot, both directions, three levels. Design notes, "Pace of the
-       offset bench".
+       offset bench" and "Repeatability of the frame bench at ff_hot".
    * - H3
      - Minimum-length pfets in the static gates leaked 177 pA at tt, half of
        the frame's energy.
