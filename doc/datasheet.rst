@@ -96,7 +96,8 @@ Ports
      - follower bias from the bench mirror, 0.8 uA reference
    * - VBN
      - analog in
-     - comparator tail bias from the bench mirror, 150 nA reference
+     - comparator tail bias from the bench mirror, 150 nA reference, which
+       each comparator's tail mirrors three times while it decides
    * - VRST
      - analog in
      - photodiode reset level
@@ -371,10 +372,15 @@ Known limitations
 - The photodiode is a bench model (a kit junction, two MIM units and a
   current source for light), so the dark level and the light calibration
   hold for that model only.
-- The min comparator reads about 5 mV above its schematic, because INN's
-  gate contacts couple onto PAIR_N and TAIL four times as much as INP's.
-  At ff_hot it reads up to about 59.6 mV with the bounds near the bottom of
-  the window, inside the 60 mV limit but above the 58 mV design target.
+- The drawn min comparator reads 3.2 to 4.7 mV above its schematic at the
+  locked corners (``make pair-match``, ``runs/pair_match.txt``), against the
+  1 mV asked of the pair. The threshold was centred on the drawn
+  comparator, so every threshold lands within 42 to 58 mV, but a redraw of
+  the pair's wiring would move it.
+- The junctions on BOUND are balanced as Magic extracts them. With the
+  drawn sizes (the schematic) the hold bench at ff_hot reads about -6.9 and
+  -5.5 mV over 1.1 s, and 13.5 and 12.3 mV with one junction 10 % off, so
+  the balance on silicon rests on which of the two is nearer the truth.
 - The frame bench stops each bisection once its bracket is narrower than
   0.25 mV, so it gives a threshold within about 0.13 mV, and two of its
   runs, at two paces for example, can differ by up to 0.25 mV.

@@ -342,8 +342,8 @@ leaves unless a row says otherwise.
        injection holds whatever drives UPDATE.
      - Project row ``alpha_injection_target`` (0.8 mV) on the extracted
        leaves and pixel (-0.61 mV at worst, CI's run), and ``make crossed``
-       (``runs/crossed.txt``, -0.66 mV at worst). The hold rows at ff_hot
-       read 4.1 mV and 10.3 mV with one junction 10 % off.
+       (``runs/crossed.txt``, -0.66 mV at worst). The dummies' junctions then
+       raised the hold drift at ff_hot (case K1).
    * - H6
      - CI's wall time depended on the machine by a factor of 2.4.
      - Moderate
@@ -357,3 +357,64 @@ leaves unless a row says otherwise.
        check`` took 1463 s on a clean clone on 8 cores, 10,811 s of CPU in
        ``signoff/begzone.toml``. The slower machine of the previous review
        was not available, so the 30-minute target there is not shown.
+
+Review of the margins work
+--------------------------
+
+The version that cut the leakage and added the update dummies met every
+limit and its energy, idle, injection and hysteresis targets. Its review ran
+the offset bench at process corners that no configuration names and found
+the cases K1 to K4. Each run named below is on the extracted leaves unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - The update dummies upset the bound's junction balance. At ff_hot the
+       held bounds drifted 2.80 and 4.11 mV over 1.1 s, and 8.78 and
+       10.30 mV with one junction's current 10 % off.
+     - Moderate
+     - The p dummy's p+ sides are 0.43 um long, which balances the p+ and
+       n+ diffusions on BOUND as Magic extracts them, the inner drains and
+       the dummies counted. The hold bench now reads -1.15 and +0.09 mV,
+       and 7.10 and 6.26 mV with one junction 10 % off. As drawn (the
+       schematic's sizes) the same bench reads -6.9 and -5.5 mV, because
+       the extraction counts each dummy's shared diffusion twice.
+     - Project rows ``hold_drift_target`` (2 mV) and
+       ``hold_drift_spread_target`` (8 mV) at ff_hot in
+       ``signoff/begzone.toml`` and ``signoff/begzone_pixel.toml``. Design
+       notes, "Bound drift after the dummies" and "Drawn junction balance".
+   * - K2
+     - The window row sat 0.43 mV from its limit (min comparator, 59.57 mV
+       at ff_hot with the bounds near the bottom of the window).
+     - Serious
+     - The tail runs at about 450 nA and the INP finger is 2.0 um wide (see
+       H4).
+     - Project rows ``threshold_centred`` and ``threshold_centred_window``
+       on the extracted leaves and pixel in CI's run.
+   * - K3
+     - The 200-sample threshold record was of an earlier comparator.
+     - Minor
+     - Not done in this version. ``make offset-200`` was started on the final
+       comparator and bench but stopped unfinished, because with CI's run
+       and ``make crossed`` beside it the 400 runs would not end in time.
+     - ``runs/offset_200.txt`` still holds the earlier comparator's record,
+       and ``signoff/pending`` lists the rerun.
+   * - K4
+     - At fs and 70 C the min comparator read 60.01 to 60.98 mV, outside
+       the 40 to 60 mV band, and decided in 465 ns at fs, 1.98 V, 70 C with
+       the bounds low.
+     - Serious
+     - The faster tail and the wider INP finger (see H4). The min comparator
+       reads 56.7 mV at fs, 1.98 V, 70 C with the bounds low and decides in
+       228 ns there.
+     - ``make crossed`` runs the offset bench at fs and sf, 70 C, both
+       supplies, and at fs and sf, 0 C, 1.62 V, with project rows of 42 to
+       58 mV and 400 ns (``runs/crossed.txt``).

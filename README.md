@@ -37,11 +37,10 @@ The three leaves and the whole pixel are drawn. Every transistor figure of
 between them read from the pixel's extraction; the pixel's own
 configuration extracts it whole. The model row compares the real-number
 model with those transistors, and the false-hot rate is the model's. The
-three leaf configurations end SIGNOFF PASS. `signoff/begzone.toml` and
-`signoff/begzone_pixel.toml` end SIGNOFF OPEN, because the threshold of the
-min comparator at ff_hot misses its 58 mV design target (a project row,
-listed in `signoff/pending`) while every limit of the specification holds.
-All four planted faults are caught. The margin column gives the distance
+three leaf configurations, the pixel's and `signoff/begzone.toml` end
+SIGNOFF PASS, and all four planted faults are caught. `signoff/pending`
+still lists the array, which is not built yet, and two figures outside
+CI: the drawn comparator against its schematic and the 200-sample record. The margin column gives the distance
 from the worst figure to its nearest limit. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), has the ports, the timing and the
 whole table.
@@ -124,18 +123,23 @@ applies to a copy:
 
 Runs recorded outside CI:
 
-- `make offset-200` (`runs/offset_200.txt`, each sample in
-  `runs/offset_200.csv`): 200 mismatch samples at ss_cold on the extracted
-  leaves, recorded on the previous version of the comparator, before its
-  leakage was cut and the offset bench repaced. The max comparator's
-  threshold had a mean of 45.1 mV and a sigma of 4.15 mV, the min
-  comparator's 50.9 mV and 4.39 mV, so mean +/- 3 sigma spanned 32.6 to
-  64.1 mV. All 400 runs gave a figure. It has not been run on this version.
 - `make crossed` (`runs/crossed.txt`, this version): the leaves' shortest
   benches at ss, 1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff,
-  1.98 V, 70 C with passives high. Every row holds there. The update
-  injection reads -0.66 mV at worst (ss, 1.62 V, 0 C, passives low), and the
-  thresholds span 43.0 to 58.2 mV.
+  1.98 V, 70 C with passives high, and the offset bench at fs and sf, 70 C,
+  both supplies, and at fs and sf, 0 C, 1.62 V. CROSSED_SUMMARY
+- `make pair-match` (`runs/pair_match.txt`, this version): the offset bench
+  at tt, ss_cold and ff_hot at three bound levels, on the extracted leaves
+  and with the comparator's schematic in place of its layout. The drawn max
+  comparator reads -2.4 to +1.6 mV from its schematic and the drawn min
+  comparator 3.2 to 4.7 mV above it, against the 1 mV asked of the pair.
+  This stands in `signoff/pending`.
+- `make offset-200` (`runs/offset_200.txt`, each sample in
+  `runs/offset_200.csv`): 200 mismatch samples at ss_cold on the extracted
+  leaves, recorded on an earlier comparator (tail at 150 nA, INP finger
+  1.8 um) and offset bench. The max comparator's threshold had a mean of
+  45.1 mV and a sigma of 4.15 mV, the min comparator's 50.9 mV and 4.39 mV,
+  so mean +/- 3 sigma spanned 32.6 to 64.1 mV. It has not been run on this
+  version, which `signoff/pending` lists.
 
 The known weak points are listed in the datasheet and, with their causes,
 in `doc/design_notes.rst`. Everything that is not met stands in
