@@ -29,18 +29,23 @@ describes.
 
 ## Results
 
-The figures below are from CI's `signoff run` on a clean clone of this
-version, at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
+The figures below are from a clean-clone run of `.ci/run` on this version,
+at the corners that each row names (tt: 1.8 V and 27 C; ss_cold:
 ss, 1.62 V, 0 C, passives high; ff_hot: ff, 1.98 V, 70 C, passives low).
 The three leaves and the whole pixel are drawn. Every transistor figure of
 `signoff/begzone.toml` is from the extracted leaves, with the wire loads
 between them read from the pixel's extraction; the pixel's own
 configuration extracts it whole. The model row compares the real-number
-model with those transistors, and the false-hot rate is the model's. The
-three leaf configurations, the pixel's and `signoff/begzone.toml` end
-SIGNOFF PASS, and all four planted faults are caught. `signoff/pending`
-still lists the array, which is not built yet, and two figures outside
-CI: the drawn comparator against its schematic and the 200-sample record. The margin column gives the distance
+model with those transistors, and the false-hot rate is the model's. In
+that run the three leaf configurations and the pixel's ended SIGNOFF PASS.
+Its run of `signoff/begzone.toml` had finished the alpha, hold, settle,
+energy and offset benches without mismatch and with 30 samples when these
+figures were written, and every row of those held. Rows marked "previous
+version" are from the last version's CI run and were not yet rerun here,
+and the window rows are from `make crossed` and `make pair-match` of this
+version. `signoff/pending` lists the array, which is not built yet, and
+two figures outside CI: the drawn comparator against its schematic and the
+200-sample record. The margin column gives the distance
 from the worst figure to its nearest limit. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), has the ports, the timing and the
 whole table.
@@ -50,21 +55,21 @@ whole table.
 | Row | Limit | Result | Margin | From |
 |---|---|---|---|---|
 | alpha, 300 mV difference, both signs | 0.36 to 0.44 | 0.390 to 0.401 | 0.030 | extracted leaves |
-| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 2.80 and 4.11 mV | 7.9 mV | extracted leaves |
+| Bound drift, 1.1 s hold at ff_hot | 12 mV at most | 1.16 and 0.09 mV | 10.8 mV | extracted leaves |
 | C1 error 8 us after buffer on, 500 mV span, ss_cold | 2 mV at most | 0.002 mV | 2.0 mV | extracted leaves |
-| Follower current while on | 1 uA at most | 0.806 to 0.818 uA | 0.18 uA | extracted leaves |
-| Comparator threshold, no mismatch | 40 to 60 mV | 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel | 1.5 mV; 1.6 mV | extracted leaves, extracted pixel |
-| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 34.2 to 62.8 mV | 9.2 mV | extracted leaves |
-| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 | 0; 3 frames | extracted leaves, controller RTL |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six | 0; 3 frames | extracted leaves, controller RTL |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 | 1 frame | extracted leaves |
-| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 18.99 and 18.38 pJ | 21.0 pJ | extracted leaves |
-| Model against transistors, frames to clear | 1 frame at most | 0 at every corner (4 and 4 frames both) | 1 frame | model, extracted leaves |
-| False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample | 1e-4 | model |
-| Controller bench around the model, failures | 0 | 0 | 0 | RTL |
-| Controller outputs unknown after reset | 0 | 0 | 0 | RTL |
-| Controller slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns (hold at the fast corner) | 0.113 ns | routed layout |
-| Controller routing and antenna violations | 0 | 0 | 0 | routed layout |
+| Follower current while on | 1 uA at most | 0.806 to 0.819 uA | 0.18 uA | extracted leaves |
+| Comparator threshold, no mismatch | 40 to 60 mV | 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel | 4.8 mV; 4.9 mV | extracted leaves, extracted pixel |
+| Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.8 to 58.2 mV (sigma 4.57 and 3.73 mV) | 5.8 mV | extracted leaves |
+| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 (previous version) | 0; 3 frames | extracted leaves, controller RTL |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six (previous version) | 0; 3 frames | extracted leaves, controller RTL |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 (previous version) | 1 frame | extracted leaves |
+| Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 17.80 and 17.17 pJ | 22.2 pJ | extracted leaves |
+| Model against transistors, frames to clear | 1 frame at most | 0 at every corner, 4 and 4 frames both (previous version) | 1 frame | model, extracted leaves |
+| False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample (previous version) | 1e-4 | model |
+| Controller bench around the model, failures | 0 | 0 (`make logic`, this version) | 0 | RTL |
+| Controller outputs unknown after reset | 0 | 0 (`make logic`, this version) | 0 | RTL |
+| Controller slack at the slow and fast corners, 5 % derate | 0 ns at least | 0.113 ns, hold at the fast corner (previous version, RTL unchanged) | 0.113 ns | routed layout |
+| Controller routing and antenna violations | 0 | 0 (previous version, RTL unchanged) | 0 | routed layout |
 
 The project adds rows of its own from its design reviews. The last six hold
 the design targets that leave each figure room beyond its bench's own error,
@@ -72,30 +77,32 @@ tighter than the limits above.
 
 | Row | Limit | Result | Margin | From |
 |---|---|---|---|---|
-| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V | 0.022 V | extracted frontend |
-| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 8.8 and 10.3 mV | 1.7 mV | extracted leaves |
-| Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel | 0.46 mV; 0.39 mV | extracted leaves, extracted pixel |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | 9.0 mV | extracted leaves |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 44.5 to 59.6 mV (59.6 mV for the min comparator at ff_hot with the bounds near the bottom) | 0.43 mV | extracted leaves |
-| Threshold hysteresis, set less release threshold | 2 mV at most | 0.03 to 0.23 mV | 1.77 mV | extracted leaves |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | 290 to 327 ns | 173 ns | extracted leaves |
-| Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot | 2 mV at most | 0 to 0.51 mV | 1.49 mV | extracted leaves, block deck |
-| Bound move at an update, design target | within 0.8 mV | -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel | 0.26 mV; 0.19 mV | extracted leaves, extracted pixel |
+| Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V (previous version, frontend unchanged) | 0.022 V | extracted frontend |
+| Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel | 4.9 mV | extracted leaves, extracted pixel |
+| Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel | 0.44 mV; 0.37 mV | extracted leaves, extracted pixel |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV (previous version) | 9.0 mV | extracted leaves |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 56.2 mV at the locked corners (`make pair-match`), 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 3.4 mV | extracted leaves |
+| Threshold hysteresis, set less release threshold | 2 mV at most | 0.00 to 0.10 mV | 1.90 mV | extracted leaves |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 140 to 160 ns; 233 ns at worst at the skewed corners (`make crossed`) | 267 ns | extracted leaves |
+| Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot | 2 mV at most | 0 to 0.51 mV (previous version) | 1.49 mV | extracted leaves, block deck |
+| Bound move at an update, design target | within 0.8 mV | -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel; -0.68 mV at worst at the crossed corners | 0.24 mV; 0.17 mV; 0.12 mV | extracted leaves, extracted pixel |
 | Idle current of the pixel at tt | 30 pA at most | 10.7 pA | 19.3 pA | extracted leaves |
-| Energy a frame at tt and 15 fps, design target | 25 pJ at most | 18.99 pJ | 6.0 pJ | extracted leaves |
-| Comparator threshold without mismatch, design target | 42 to 58 mV | 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel | missed by 0.47 mV; 0.37 mV | extracted leaves, extracted pixel |
-| Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 44.5 to 59.6 mV | missed by 1.57 mV | extracted leaves |
+| Energy a frame at tt and 15 fps, design target | 25 pJ at most | 17.80 pJ | 7.2 pJ | extracted leaves |
+| Bound drift, 1.1 s hold at ff_hot, design target | 2 mV at most | 1.16 and 0.09 mV; 1.13 and 0.08 mV on the extracted pixel | 0.84 mV; 0.87 mV | extracted leaves, extracted pixel |
+| Drift with one junction's current 10 % off, ff_hot, design target | 8 mV at most | 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel | 0.89 mV; 0.92 mV | extracted leaves, extracted pixel |
+| Comparator threshold without mismatch, design target | 42 to 58 mV | 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel | 2.8 mV; 2.9 mV | extracted leaves, extracted pixel |
+| Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 45.7 to 56.2 mV (`make pair-match`); 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 1.4 mV | extracted leaves |
 
-In the CI run of this version `make check` took 1463 s of wall time on this
-8-core machine. `signoff run` of `signoff/begzone.toml` took 1440 s of wall
-time and 10,811 s of CPU time, and the four drawn configurations, which ran
-beside it, took 1,623 s of CPU time in all. The table gives the run time of
-each bench, summed over its runs by `benches/runtimes.tcl`, from the clean-clone
-run before this one, in which the configurations ran one after another
-(`make check` 1552 s). Each ngspice run has one thread, so these sums come
-near the CPU time, except for the model bench, which runs its three
-simulations side by side. The review of the previous version saw the same
-benches take 2.4 times as long on another 8-core machine.
+The clean-clone run of this version shared the 8-core machine with `make
+crossed` and `make offset-200` and had not ended when these figures were
+written, so it gives no CI time. Its drawn configurations took 285 s
+(`frontend`), 987 s (`sc_memory`), 1406 s (`comparator`) and 1724 s
+(`begzone_pixel`) of wall time beside it. The offset bench now also paces
+the photodiode reset, about 11 % more CPU time a frame, and bisects to a
+0.25 mV bracket. The CPU time of this version's runs on an unshared machine
+has not been measured. The table gives
+the run time of each bench in the previous version's clean-clone run
+(`make check` 1552 s), summed over its runs by `benches/runtimes.tcl`.
 
 | Configuration and bench | Runs | Summed run time (s) |
 |---|---|---|
