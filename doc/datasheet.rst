@@ -182,11 +182,11 @@ Drift and thresholds
 .. image:: plots/drift.png
    :alt: Both bounds over a 1.1 s hold at ff_hot
 
-A held bound drifts by 4.1 mV at most over 1.1 s at ff_hot, because the n+
+A held bound drifts by 1.2 mV at most over 1.1 s at ff_hot, because the n+
 and p+ diffusions on the bound (the inner switch and its update dummy) leak
-about equally at 70 C.
+about equally at 70 C as extracted.
 The plot is drawn by ``doc/plots/drift.py`` from the hold bench at ff_hot
-in CI's run (extracted leaves).
+in this version's clean-clone run (extracted leaves).
 
 .. image:: plots/thresholds.png
    :alt: Threshold histogram of the 200-sample run at ss_cold
@@ -199,17 +199,20 @@ measures 89.5 um by 47.5 um.
 Results
 -------
 
-Every figure below is from CI's ``signoff run`` on a clean clone of this
-version (``make check``). The rows above the dark frame's are the
+Every figure below is from a clean-clone run of ``.ci/run`` on this version
+where that run had finished (the drawn configurations, and the alpha, hold,
+settle, energy and offset benches of ``signoff/begzone.toml``). Figures
+marked "previous version" are from the last version's CI run, and the
+window rows are from ``make pair-match`` and ``make crossed`` of this
+version. The rows above the dark frame's are the
 specification's, and the rest are the project's own, the last six
 holding the design targets that leave each figure room beyond its bench's
 own error. The margin is the distance from the worst figure to its nearest
-limit. The two threshold targets are missed at ff_hot and stand in
-``signoff/pending``. The 200-sample threshold run outside CI,
-``runs/offset_200.txt``, was recorded on the previous version of the
-comparator, before its leakage was cut and the offset bench repaced: mean
-+/- 3 sigma from 32.6 to 64.1 mV, with sigmas of 4.15 mV (max comparator)
-and 4.39 mV (min comparator), on the extracted leaves.
+limit. The 200-sample threshold run outside CI, ``runs/offset_200.txt``, is of
+an earlier comparator (tail at 150 nA, INP finger 1.8 um) and offset bench,
+and has not been rerun on this version: mean +/- 3 sigma from 32.6 to
+64.1 mV, with sigmas of 4.15 mV (max comparator) and 4.39 mV (min
+comparator), on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +230,8 @@ and 4.39 mV (min comparator), on the extracted leaves.
      - extracted leaves
    * - Bound drift, 1.1 s hold at ff_hot
      - 12 mV at most
-     - 2.80 and 4.11 mV
-     - 7.9 mV
+     - 1.16 and 0.09 mV
+     - 10.8 mV
      - extracted leaves
    * - C1 error 8 us after buffer on, 500 mV span, ss_cold
      - 2 mV at most
@@ -237,47 +240,47 @@ and 4.39 mV (min comparator), on the extracted leaves.
      - extracted leaves
    * - Follower current while on
      - 1 uA at most
-     - 0.806 to 0.818 uA
+     - 0.806 to 0.819 uA
      - 0.18 uA
      - extracted leaves
    * - Comparator threshold, no mismatch
      - 40 to 60 mV
-     - 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel
-     - 1.5 mV; 1.6 mV
+     - 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel
+     - 4.8 mV; 4.9 mV
      - extracted leaves, extracted pixel
    * - Threshold mean +/- 3 sigma, 30 samples, ss_cold
      - 25 to 75 mV
-     - 34.2 to 62.8 mV
-     - 9.2 mV
+     - 30.8 to 58.2 mV (sigma 4.57 and 3.73 mV)
+     - 5.8 mV
      - extracted leaves
    * - Whole cell at tt: false flags, frames to clear up / down
      - 0; 1 to 10
-     - 0; 4 / 4
+     - 0; 4 / 4 (previous version)
      - 0; 3 frames
      - extracted leaves, controller RTL
    * - Whole cell at every corner, 1.62 V and 1.98 V
      - as above
-     - 0 false flags, 4 frames each way at all six
+     - 0 false flags, 4 frames each way at all six (previous version)
      - 0; 3 frames
      - extracted leaves, controller RTL
    * - Up and down clearing counts (stretch)
      - 1 frame at most
-     - 0
+     - 0 (previous version)
      - 1 frame
      - extracted leaves
    * - Energy a frame at tt, 15 and 30 fps
      - 40 pJ at most
-     - 18.99 and 18.38 pJ
-     - 21.0 pJ
+     - 17.80 and 17.17 pJ
+     - 22.2 pJ
      - extracted leaves
    * - Model against transistors, frames to clear
      - 1 frame at most
-     - 0 at every corner (4 and 4 frames both)
+     - 0 at every corner, 4 and 4 frames both (previous version)
      - 1 frame
      - model, extracted leaves
    * - False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch)
      - 1e-4 at most
-     - 0 in 10,000 frames of every sample
+     - 0 in 10,000 frames of every sample (previous version)
      - 1e-4
      - model
    * - Controller bench around the model, failures
@@ -292,58 +295,58 @@ and 4.39 mV (min comparator), on the extracted leaves.
      - RTL
    * - Controller slack at the slow and fast corners, 5 % derate
      - 0 ns at least
-     - 0.113 ns (hold at the fast corner)
+     - 0.113 ns, hold at the fast corner (previous version, RTL unchanged)
      - 0.113 ns
      - routed layout
    * - Controller routing and antenna violations
      - 0
-     - 0
+     - 0 (previous version, RTL unchanged)
      - 0
      - routed layout
    * - Dark frame at ff_hot and 15 fps, PD at the read
      - 0.5 V at least
-     - 0.522 V
+     - 0.522 V (previous version, frontend unchanged)
      - 0.022 V
      - extracted frontend
    * - Drift with one junction's current 10 % off, ff_hot
      - 12 mV at most
-     - 8.8 and 10.3 mV
-     - 1.7 mV
-     - extracted leaves
+     - 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel
+     - 4.9 mV
+     - extracted leaves, extracted pixel
    * - Bound move at an update beyond alpha times its distance to the sampled V_P
      - within 1 mV
-     - -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel
-     - 0.46 mV; 0.39 mV
+     - -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel
+     - 0.44 mV; 0.37 mV
      - extracted leaves, extracted pixel
    * - Step seen at V_P in the cell bench
      - 290 to 310 mV
-     - 299.6 to 301.0 mV
+     - 299.6 to 301.0 mV (previous version)
      - 9.0 mV
      - extracted leaves
    * - Threshold with the bounds near the bottom and the top of the window
      - 40 to 60 mV
-     - 44.5 to 59.6 mV (59.6 mV for the min comparator at ff_hot with the bounds near the bottom)
-     - 0.43 mV
+     - 45.7 to 56.2 mV at the locked corners (make pair-match), 43.8 to 56.6 mV with the crossed and skewed corners (make crossed)
+     - 3.4 mV
      - extracted leaves
    * - Threshold hysteresis, set less release threshold
      - 2 mV at most
-     - 0.03 to 0.23 mV
-     - 1.77 mV
+     - 0.00 to 0.10 mV
+     - 1.90 mV
      - extracted leaves
    * - Decision from idle, 5 mV past either threshold
      - 500 ns at most
-     - 290 to 327 ns
-     - 173 ns
+     - 140 to 160 ns; 233 ns at worst at the skewed corners (make crossed)
+     - 267 ns
      - extracted leaves
    * - Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot
      - 2 mV at most
-     - 0 to 0.51 mV
+     - 0 to 0.51 mV (previous version)
      - 1.49 mV
      - extracted leaves, block deck
    * - Bound move at an update, design target
      - within 0.8 mV
-     - -0.54 to -0.28 mV; -0.61 to -0.29 mV on the extracted pixel
-     - 0.26 mV; 0.19 mV
+     - -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel; -0.68 mV at worst at the crossed corners
+     - 0.24 mV; 0.17 mV; 0.12 mV
      - extracted leaves, extracted pixel
    * - Idle current of the pixel at tt
      - 30 pA at most
@@ -352,19 +355,29 @@ and 4.39 mV (min comparator), on the extracted leaves.
      - extracted leaves
    * - Energy a frame at tt and 15 fps, design target
      - 25 pJ at most
-     - 18.99 pJ
-     - 6.0 pJ
+     - 17.80 pJ
+     - 7.2 pJ
      - extracted leaves
    * - Comparator threshold without mismatch, design target
      - 42 to 58 mV
-     - 45.0 to 58.5 mV; 44.7 to 58.4 mV on the extracted pixel
-     - missed by 0.47 mV; 0.37 mV
+     - 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel
+     - 2.8 mV; 2.9 mV
      - extracted leaves, extracted pixel
    * - Threshold with the bounds near either end of the window, design target
      - 42 to 58 mV
-     - 44.5 to 59.6 mV
-     - missed by 1.57 mV
+     - 45.7 to 56.2 mV (make pair-match); 43.8 to 56.6 mV with the crossed and skewed corners (make crossed)
+     - 1.4 mV
      - extracted leaves
+   * - Bound drift, 1.1 s hold at ff_hot, design target
+     - 2 mV at most
+     - 1.16 and 0.09 mV; 1.13 and 0.08 mV on the extracted pixel
+     - 0.84 mV; 0.87 mV
+     - extracted leaves, extracted pixel
+   * - Drift with one junction's current 10 % off, ff_hot, design target
+     - 8 mV at most
+     - 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel
+     - 0.89 mV; 0.92 mV
+     - extracted leaves, extracted pixel
 
 Known limitations
 -----------------
