@@ -173,7 +173,7 @@ Step response
 The whole cell with its controller clears a 300 mV step in 4 frames each way
 at every corner and both supply ends. The real-number model in ``model/``,
 fed with the block figures of the same corner, gives the same counts. The
-plot is drawn by ``doc/plots/step.py`` from the model bench at tt in CI's
+plot is drawn by ``doc/plots/step.py`` from the model bench at tt in the previous version's CI
 run (the cell bench on the extracted leaves, and the model).
 
 Drift and thresholds
@@ -201,7 +201,9 @@ Results
 
 Every figure below is from a clean-clone run of ``.ci/run`` on this version
 where that run had finished (the drawn configurations, and the alpha, hold,
-settle, energy and offset benches of ``signoff/begzone.toml``). Figures
+settle, energy and offset benches and 8 of the 9 cell runs of
+``signoff/begzone.toml``). The run was stopped before its model, false-hot,
+dark, logic, flow and fault runs, to free the machine for ``make crossed``. Figures
 marked "previous version" are from the last version's CI run, and the
 window rows are from ``make pair-match`` and ``make crossed`` of this
 version. The rows above the dark frame's are the
@@ -255,17 +257,17 @@ comparator), on the extracted leaves.
      - extracted leaves
    * - Whole cell at tt: false flags, frames to clear up / down
      - 0; 1 to 10
-     - 0; 4 / 4 (previous version)
+     - 0; 4 / 4
      - 0; 3 frames
      - extracted leaves, controller RTL
    * - Whole cell at every corner, 1.62 V and 1.98 V
      - as above
-     - 0 false flags, 4 frames each way at all six (previous version)
+     - 0 false flags, 4 frames each way at all six
      - 0; 3 frames
      - extracted leaves, controller RTL
    * - Up and down clearing counts (stretch)
      - 1 frame at most
-     - 0 (previous version)
+     - 0
      - 1 frame
      - extracted leaves
    * - Energy a frame at tt, 15 and 30 fps
@@ -320,7 +322,7 @@ comparator), on the extracted leaves.
      - extracted leaves, extracted pixel
    * - Step seen at V_P in the cell bench
      - 290 to 310 mV
-     - 299.6 to 301.0 mV (previous version)
+     - 299.6 to 301.0 mV
      - 9.0 mV
      - extracted leaves
    * - Threshold with the bounds near the bottom and the top of the window

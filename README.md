@@ -39,8 +39,9 @@ configuration extracts it whole. The model row compares the real-number
 model with those transistors, and the false-hot rate is the model's. In
 that run the three leaf configurations and the pixel's ended SIGNOFF PASS.
 Its run of `signoff/begzone.toml` had finished the alpha, hold, settle,
-energy and offset benches without mismatch and with 30 samples when these
-figures were written, and every row of those held. Rows marked "previous
+energy and offset benches (without mismatch and with 30 samples) and 8 of
+the 9 cell runs (all but ff_hot at its own supply) when it was stopped to
+free the machine for `make crossed`, and every row of those held. Rows marked "previous
 version" are from the last version's CI run and were not yet rerun here,
 and the window rows are from `make crossed` and `make pair-match` of this
 version. `signoff/pending` lists the array, which is not built yet, and
@@ -60,9 +61,9 @@ whole table.
 | Follower current while on | 1 uA at most | 0.806 to 0.819 uA | 0.18 uA | extracted leaves |
 | Comparator threshold, no mismatch | 40 to 60 mV | 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel | 4.8 mV; 4.9 mV | extracted leaves, extracted pixel |
 | Threshold mean +/- 3 sigma, 30 samples, ss_cold | 25 to 75 mV | 30.8 to 58.2 mV (sigma 4.57 and 3.73 mV) | 5.8 mV | extracted leaves |
-| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 (previous version) | 0; 3 frames | extracted leaves, controller RTL |
-| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six (previous version) | 0; 3 frames | extracted leaves, controller RTL |
-| Up and down clearing counts (stretch) | 1 frame at most | 0 (previous version) | 1 frame | extracted leaves |
+| Whole cell at tt: false flags, frames to clear up / down | 0; 1 to 10 | 0; 4 / 4 | 0; 3 frames | extracted leaves, controller RTL |
+| Whole cell at every corner, 1.62 V and 1.98 V | as above | 0 false flags, 4 frames each way at all six | 0; 3 frames | extracted leaves, controller RTL |
+| Up and down clearing counts (stretch) | 1 frame at most | 0 | 1 frame | extracted leaves |
 | Energy a frame at tt, 15 and 30 fps | 40 pJ at most | 17.80 and 17.17 pJ | 22.2 pJ | extracted leaves |
 | Model against transistors, frames to clear | 1 frame at most | 0 at every corner, 4 and 4 frames both (previous version) | 1 frame | model, extracted leaves |
 | False-hot rate at 15 fps, 30 samples at ss_cold and ff_hot (stretch) | 1e-4 at most | 0 in 10,000 frames of every sample (previous version) | 1e-4 | model |
@@ -80,7 +81,7 @@ tighter than the limits above.
 | Dark frame at ff_hot and 15 fps, PD at the read | 0.5 V at least | 0.522 V (previous version, frontend unchanged) | 0.022 V | extracted frontend |
 | Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel | 4.9 mV | extracted leaves, extracted pixel |
 | Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel | 0.44 mV; 0.37 mV | extracted leaves, extracted pixel |
-| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV (previous version) | 9.0 mV | extracted leaves |
+| Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | 9.0 mV | extracted leaves |
 | Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 56.2 mV at the locked corners (`make pair-match`), 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 3.4 mV | extracted leaves |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.00 to 0.10 mV | 1.90 mV | extracted leaves |
 | Decision from idle, 5 mV past either threshold | 500 ns at most | 140 to 160 ns; 233 ns at worst at the skewed corners (`make crossed`) | 267 ns | extracted leaves |
@@ -94,8 +95,8 @@ tighter than the limits above.
 | Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 45.7 to 56.2 mV (`make pair-match`); 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 1.4 mV | extracted leaves |
 
 The clean-clone run of this version shared the 8-core machine with `make
-crossed` and `make offset-200` and had not ended when these figures were
-written, so it gives no CI time. Its drawn configurations took 285 s
+crossed` and `make offset-200` and was stopped before it ended, so it
+gives no CI time. Its drawn configurations took 285 s
 (`frontend`), 987 s (`sc_memory`), 1406 s (`comparator`) and 1724 s
 (`begzone_pixel`) of wall time beside it. The offset bench now also paces
 the photodiode reset, about 11 % more CPU time a frame, and bisects to a
