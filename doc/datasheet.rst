@@ -327,8 +327,8 @@ comparator), on the extracted leaves.
      - extracted leaves
    * - Threshold with the bounds near the bottom and the top of the window
      - 40 to 60 mV
-     - 45.7 to 56.2 mV at the locked corners (make pair-match), 43.8 to 56.6 mV with the crossed and skewed corners (make crossed)
-     - 3.4 mV
+     - 45.7 to 56.2 mV at the locked corners (make pair-match), 42.7 to 56.7 mV with the crossed and skewed corners (make crossed)
+     - 2.7 mV
      - extracted leaves
    * - Threshold hysteresis, set less release threshold
      - 2 mV at most
@@ -337,8 +337,8 @@ comparator), on the extracted leaves.
      - extracted leaves
    * - Decision from idle, 5 mV past either threshold
      - 500 ns at most
-     - 140 to 160 ns; 233 ns at worst at the skewed corners (make crossed)
-     - 267 ns
+     - 140 to 160 ns; 349 ns at worst at the skewed corners (make crossed)
+     - 151 ns
      - extracted leaves
    * - Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot
      - 2 mV at most
@@ -367,8 +367,8 @@ comparator), on the extracted leaves.
      - extracted leaves, extracted pixel
    * - Threshold with the bounds near either end of the window, design target
      - 42 to 58 mV
-     - 45.7 to 56.2 mV (make pair-match); 43.8 to 56.6 mV with the crossed and skewed corners (make crossed)
-     - 1.4 mV
+     - 45.7 to 56.2 mV (make pair-match); 42.7 to 56.7 mV with the crossed and skewed corners (make crossed)
+     - 0.7 mV
      - extracted leaves
    * - Bound drift, 1.1 s hold at ff_hot, design target
      - 2 mV at most

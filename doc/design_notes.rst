@@ -492,8 +492,11 @@ Centring
    ss_cold, 48.2 to 50.5 mV at tt and 53.5 to 56.2 mV at ff_hot over the
    three bound levels, 56.7 mV for the min comparator at fs, 1.98 V, 70 C
    with the bounds near the bottom, and 43.8 mV for the max comparator at
-   ss, 1.62 V, 0 C with the capacitors low. The final figures are in
-   ``runs/crossed.txt`` and ``runs/pair_match.txt``.
+   ss, 1.62 V, 0 C with the capacitors low. With the final offset bench,
+   ``make crossed`` reads 42.7 mV at worst, for the max comparator at fs,
+   1.62 V, 0 C with the bounds near the bottom, where the min comparator
+   also takes its longest decision, 349 ns (``runs/crossed.txt``).
+   ``runs/pair_match.txt`` has the locked corners at every bound level.
 
 Drawn comparator against its schematic
    ``make pair-match`` runs the offset bench at tt, ss_cold and ff_hot at

@@ -412,9 +412,10 @@ a row says otherwise.
        the 40 to 60 mV band, and decided in 465 ns at fs, 1.98 V, 70 C with
        the bounds low.
      - Serious
-     - The faster tail and the wider INP finger (see H4). The min comparator
-       reads 56.7 mV at fs, 1.98 V, 70 C with the bounds low and decides in
-       228 ns there.
+     - The faster tail and the wider INP finger (see H4). At the skewed
+       corners the thresholds span 42.7 to 56.7 mV, the lowest for the max
+       comparator at fs, 1.62 V, 0 C with the bounds low, and the longest
+       decision takes 349 ns there.
      - ``make crossed`` runs the offset bench at fs and sf, 70 C, both
        supplies, and at fs and sf, 0 C, 1.62 V, with project rows of 42 to
        58 mV and 400 ns (``runs/crossed.txt``).

@@ -82,9 +82,9 @@ tighter than the limits above.
 | Drift with one junction's current 10 % off, ff_hot | 12 mV at most | 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel | 4.9 mV | extracted leaves, extracted pixel |
 | Bound move at an update beyond alpha times its distance to the sampled V_P | within 1 mV | -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel | 0.44 mV; 0.37 mV | extracted leaves, extracted pixel |
 | Step seen at V_P in the cell bench | 290 to 310 mV | 299.6 to 301.0 mV | 9.0 mV | extracted leaves |
-| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 56.2 mV at the locked corners (`make pair-match`), 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 3.4 mV | extracted leaves |
+| Threshold with the bounds near the bottom and the top of the window | 40 to 60 mV | 45.7 to 56.2 mV at the locked corners (`make pair-match`), 42.7 to 56.7 mV with the crossed and skewed corners (`make crossed`) | 2.7 mV | extracted leaves |
 | Threshold hysteresis, set less release threshold | 2 mV at most | 0.00 to 0.10 mV | 1.90 mV | extracted leaves |
-| Decision from idle, 5 mV past either threshold | 500 ns at most | 140 to 160 ns; 233 ns at worst at the skewed corners (`make crossed`) | 267 ns | extracted leaves |
+| Decision from idle, 5 mV past either threshold | 500 ns at most | 140 to 160 ns; 349 ns at worst at the skewed corners (`make crossed`) | 151 ns | extracted leaves |
 | Set less release threshold of the worse comparator, 30 mismatch samples at ss_cold and at ff_hot | 2 mV at most | 0 to 0.51 mV (previous version) | 1.49 mV | extracted leaves, block deck |
 | Bound move at an update, design target | within 0.8 mV | -0.56 to -0.30 mV; -0.63 to -0.31 mV on the extracted pixel; -0.68 mV at worst at the crossed corners | 0.24 mV; 0.17 mV; 0.12 mV | extracted leaves, extracted pixel |
 | Idle current of the pixel at tt | 30 pA at most | 10.7 pA | 19.3 pA | extracted leaves |
@@ -92,7 +92,7 @@ tighter than the limits above.
 | Bound drift, 1.1 s hold at ff_hot, design target | 2 mV at most | 1.16 and 0.09 mV; 1.13 and 0.08 mV on the extracted pixel | 0.84 mV; 0.87 mV | extracted leaves, extracted pixel |
 | Drift with one junction's current 10 % off, ff_hot, design target | 8 mV at most | 7.11 and 6.26 mV; 7.08 and 6.25 mV on the extracted pixel | 0.89 mV; 0.92 mV | extracted leaves, extracted pixel |
 | Comparator threshold without mismatch, design target | 42 to 58 mV | 45.8 to 55.2 mV; 45.8 to 55.1 mV on the extracted pixel | 2.8 mV; 2.9 mV | extracted leaves, extracted pixel |
-| Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 45.7 to 56.2 mV (`make pair-match`); 43.8 to 56.6 mV with the crossed and skewed corners (`make crossed`) | 1.4 mV | extracted leaves |
+| Threshold with the bounds near either end of the window, design target | 42 to 58 mV | 45.7 to 56.2 mV (`make pair-match`); 42.7 to 56.7 mV with the crossed and skewed corners (`make crossed`) | 0.7 mV | extracted leaves |
 
 The clean-clone run of this version shared the 8-core machine with `make
 crossed` and `make offset-200` and was stopped before it ended, so it
@@ -134,7 +134,11 @@ Runs recorded outside CI:
 - `make crossed` (`runs/crossed.txt`, this version): the leaves' shortest
   benches at ss, 1.62 V, 0 C with passives low, ff, 1.62 V, 70 C, and ff,
   1.98 V, 70 C with passives high, and the offset bench at fs and sf, 70 C,
-  both supplies, and at fs and sf, 0 C, 1.62 V. CROSSED_SUMMARY
+  both supplies, and at fs and sf, 0 C, 1.62 V. Every row holds
+  there. The thresholds span 42.7 to 56.7 mV, the lowest for the max
+  comparator at fs, 1.62 V, 0 C with the bounds near the bottom, the longest
+  decision takes 349 ns, and the update injection reads -0.68 mV at worst
+  (ss, 1.62 V, 0 C, passives low).
 - `make pair-match` (`runs/pair_match.txt`, this version): the offset bench
   at tt, ss_cold and ff_hot at three bound levels, on the extracted leaves
   and with the comparator's schematic in place of its layout. The drawn max
@@ -189,7 +193,7 @@ After each configuration it prints the wall and CPU time of its
 `signoff run` and the run time of each bench, summed over the bench's runs
 by `benches/runtimes.tcl`. `make plots` draws the datasheet's plots.
 `make offset-200` records the 200-sample threshold run in
-`runs/offset_200.txt` and `runs/offset_200.csv` (about 5 CPU-hours),
+`runs/offset_200.txt` and `runs/offset_200.csv` (about 6 CPU-hours),
 `make crossed` the crossed and skewed corners in `runs/crossed.txt`, and
 `make pair-match` the drawn comparator's thresholds beside its
 schematic's in `runs/pair_match.txt`. CI runs none of the three.
