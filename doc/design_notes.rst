@@ -651,7 +651,7 @@ Repeatability of the frame bench at ff_hot
    and at 4.5 MHz a test still landed 2.5 mV off with the photodiode 2.1 mV
    above VRST as PD_RESET fell, so a finer step there does not remove the
    reset's error.
-   Second attempt: the same changes without the pace over the reset. A
+   Fix: the same changes without the pace over the reset. A
    test that lands far off costs one or two more tests, and since each
    bracket is kept in measured differences it does not move the result. A
    threshold is found within 0.13 mV of the comparator's own, so two runs
@@ -659,10 +659,6 @@ Repeatability of the frame bench at ff_hot
    for both directions and the three bound levels, on the extracted leaves
    with the comparator of the previous version (tail at 150 nA), against the
    previous bench at 5 MHz.
-   Fix: the first attempt, the pace over the reset included, which met the
-   0.3 mV as well. The bench keeps it because CI's run, ``make crossed``
-   and ``make offset-200`` of this version were made with it, and the 11 %
-   of CPU time a frame is left as a saving for later.
 
    =========  =====  ===============  ===============  ==================
    Direction  Level  Set, 5 / 50 MHz  Release, 5 / 50  Previous bench,

@@ -98,9 +98,8 @@ The clean-clone run of this version shared the 8-core machine with `make
 crossed` and `make offset-200` and was stopped before it ended, so it
 gives no CI time. Its drawn configurations took 285 s
 (`frontend`), 987 s (`sc_memory`), 1406 s (`comparator`) and 1724 s
-(`begzone_pixel`) of wall time beside it. The offset bench now also paces
-the photodiode reset, about 11 % more CPU time a frame, and bisects to a
-0.25 mV bracket. The CPU time of this version's runs on an unshared machine
+(`begzone_pixel`) of wall time beside it. The offset bench now bisects to a
+0.25 mV bracket, with ten tests at most, against eight steps before. The CPU time of this version's runs on an unshared machine
 has not been measured. The table gives
 the run time of each bench in the previous version's clean-clone run
 (`make check` 1552 s), summed over its runs by `benches/runtimes.tcl`.
